@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sf_buffer  source followers into the mixer gates} -200 -300 0 0 0.3 0.3 {}
+T {Two 200 uA units per follower (0.4 mA) slew the 30 fF mixer load at
+2.5 GHz with margin. The sinks share the gate line ngate.} -200 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 -100 0 0 {name=MFP W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {follower 10/0.15: gain near 0.8 into the load, small tank loading} -200 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 -130 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -80 -100 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} -40 -70 0 1 {name=l3 lab=outp}
+C {lab_pin.sym} -40 -100 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 0 {name=MFN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 260 -130 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 220 -100 0 0 {name=l12 lab=inn}
+C {lab_pin.sym} 260 -70 0 1 {name=l13 lab=outn}
+C {lab_pin.sym} 260 -100 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -60 40 0 0 {name=MBP[1:0] W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {sink units, the common 16/0.5 device} -200 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 10 0 1 {name=l21 lab=outp}
+C {lab_pin.sym} -80 40 0 0 {name=l22 lab=ngate}
+C {lab_pin.sym} -40 70 0 1 {name=l23 lab=srcp[1:0]}
+C {lab_pin.sym} -40 40 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} -40 160 0 0 {name=RBP[1:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} -40 130 0 1 {name=l25 lab=srcp[1:0]}
+C {lab_pin.sym} -40 190 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} -60 160 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 40 0 0 {name=MBN[1:0] W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 260 10 0 1 {name=l31 lab=outn}
+C {lab_pin.sym} 220 40 0 0 {name=l32 lab=ngate}
+C {lab_pin.sym} 260 70 0 1 {name=l33 lab=srcn[1:0]}
+C {lab_pin.sym} 260 40 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 260 160 0 0 {name=RBN[1:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 130 0 1 {name=l35 lab=srcn[1:0]}
+C {lab_pin.sym} 260 190 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 240 160 0 0 {name=l37 lab=vss}
+C {iopin.sym} -300 -120 0 1 {name=p1 lab=inp}
+C {iopin.sym} -300 -100 0 1 {name=p2 lab=inn}
+C {iopin.sym} -300 -80 0 1 {name=p3 lab=outp}
+C {iopin.sym} -300 -60 0 1 {name=p4 lab=outn}
+C {iopin.sym} -300 -40 0 1 {name=p5 lab=ngate}
+C {iopin.sym} -300 -20 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -300 0 0 1 {name=p7 lab=vss}

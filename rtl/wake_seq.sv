@@ -18,52 +18,53 @@ module wake_seq #(
     output logic [3:0] tune
 );
 
-    // Stages count clock cycles after the synchronizer output
+    // Stage numbers count cycles after the synchronizer
     localparam int CORE_STAGE  = 2;
     localparam int READY_STAGE = 5;
     localparam int LAST_STAGE  = (CORE_STAGE + ACQUIRE_CYCLES > READY_STAGE)
                                  ? CORE_STAGE + ACQUIRE_CYCLES : READY_STAGE;
 
-    logic                  pd;
-    logic                  any_set;
-    logic [1:0]            sync;
-    logic [LAST_STAGE:1]   stage;
-    logic                  acquire_q;
-    logic [LAST_STAGE:0]   taps;
+    logic                power_down;
+    logic                any_set;
+    logic [1:0]          sync;
+    logic [LAST_STAGE:1] stage;
+    logic                acquire_q;
+    logic [LAST_STAGE:0] taps;
 
     // ---------------------------------------------------------------------------
     // Power-down latch
     // ---------------------------------------------------------------------------
-    // Enable low sets pd at once. Once set, pd holds every flop in reset and is
-    // released only when enable is high and every flop reads reset, so a short
-    // low pulse of enable either misses the latch or resets the whole sequence.
 
-    assign any_set = |{sync, stage, acquire_q};
-    assign pd      = ~enable | (pd & any_set);
+    // This loop is intended. It is a set-dominant latch, set by enable low and
+    // cleared only once every flop reads reset, so a low pulse of enable either
+    // misses the latch or holds the reset until the whole sequence has cleared.
+    // Enable must be low at power-up, since the latch has no other start state.
+    assign any_set    = |{sync, stage, acquire_q};
+    assign power_down = ~enable | (power_down & any_set);
 
     // ---------------------------------------------------------------------------
     // Synchronizer and stage chain
     // ---------------------------------------------------------------------------
 
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)
+    always_ff @(posedge clk or posedge power_down) begin
+        if (power_down)
             sync <= '0;
         else
-            sync <= {sync[0], 1'b1};
+            sync <= {sync[0], enable};
     end
 
     assign taps = {stage, sync[1]};
 
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)
+    always_ff @(posedge clk or posedge power_down) begin
+        if (power_down)
             stage <= '0;
         else
             stage <= taps[LAST_STAGE-1:0];
     end
 
-    // Acquire rises with core_en and lasts ACQUIRE_CYCLES cycles
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)
+    // Acquire window, registered so that it cannot glitch during reset
+    always_ff @(posedge clk or posedge power_down) begin
+        if (power_down)
             acquire_q <= 1'b0;
         else
             acquire_q <= taps[CORE_STAGE-1] & ~taps[CORE_STAGE-1+ACQUIRE_CYCLES];
@@ -73,13 +74,11 @@ module wake_seq #(
     // Outputs
     // ---------------------------------------------------------------------------
 
-    assign bias_en  = ~pd;
-    assign bias_off = pd;
+    assign bias_en  = ~power_down;
+    assign bias_off = power_down;
     assign core_en  = taps[CORE_STAGE];
     assign ready    = taps[READY_STAGE];
     assign acquire  = acquire_q;
-
-    // Full tuning current during acquire, the code otherwise
-    assign tune = code | {4{acquire_q}};
+    assign tune     = code | {4{acquire_q}};
 
 endmodule

@@ -7,7 +7,7 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out     $::env(SEQ_BUILD)
 
-# Power-gating, probe and clock-gating cells stay out of the logic
+# Power-gating, probe and clock-gating cells stay out, as in the stock flow
 set dont_use {sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_* sky130_fd_sc_hd__dlclkp_* sky130_fd_sc_hd__sdlclkp_*}
 set abc_dont_use {}
 foreach pattern $dont_use {

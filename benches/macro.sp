@@ -1,0 +1,33 @@
+* ==============================================================================
+* macro.sp  enkwad whole macro at code 8 woken by its sequencer
+* ==============================================================================
+* 400 ns from power-down. The meter reads 340 to 400 ns (benches/figures.py
+* macro), and the supply current is averaged over the same window.
+
+.include $ROOT/netlist/wake_seq_cosim.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/xfmr.spice
+.include $ROOT/netlist/mixer_load.spice
+.include $ROOT/netlist/enkwad_core.spice
+
+.model wake_seq_vvp d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/seq/wake_seq.vvp"]
+
+vdd  vdd 0 {vdd}
+xdut vdd 0 enable ready lo_ip lo_in lo_qp lo_qn seq_macro code=8
+
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt = 15
+save lo_ip lo_in lo_qp lo_qn vdd#branch
+tran 5p 400n 0 5p
+meas tran idd avg vdd#branch from=340n to=400n
+let idd_ma = -idd * 1e3
+print idd_ma
+let vi = v(lo_ip) - v(lo_in)
+let vq = v(lo_qp) - v(lo_qn)
+wrdata macro.txt vi vq
+.endc
+
+.end

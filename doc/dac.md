@@ -1,0 +1,103 @@
+# Tuning DAC
+
+## 1. Design
+
+The tuning DAC (cell tune_dac) sets the tail current of the two tuning pairs from the static code tune3 to tune0. Each of its two matched outputs, outi and outq, sinks a floor of four units plus 1, 2, 4 and 8 units for tune0 to tune3. A unit is the degenerated nfet of the tail mirrors (nfet_01v8, W = 16 um, L = 0.5 um, two fingers, over a res_high_po_0p69 of L = 0.8 um) and sits on the same gate line ngate, so the noise of the reference and of the mirrors is common to the core and tuning currents and cancels in their ratio. With the nominal unit of 200 uA, each output carries 0.8 mA at code 0 and 3.8 mA at code 15. This is the first cut, below the 1.25 mA floor and 215 uA step of the block budget.
+
+Every unit has its own switch pair. The output switch (W = 10 um, L = 0.15 um) connects the unit to its output when the unit is selected, and the dump switch (W = 4 um, L = 0.15 um) connects it to vdd otherwise, so the supply current does not change with the code. The floor units have output switches of the same size gated by core_en, so that every unit sees the same drop and the binary weights hold. The I and Q units are separate instances, to be drawn common centroid.
+
+The complement of each code bit is made inside the cell. Two kit NOR gates per bit merge core_en into the switch gates, so steerK is tuneK and core_en, and dumpK is the complement of tuneK and core_en. With core_en low both switches of every unit are open and the DAC draws only leakage. A series enable switch in the output, as in the tail mirrors, was tried first and rejected because the tuning pair leaves its tail only about 0.52 V at 3.8 mA at 1.62 V and -40 C, and the unit needs about 0.47 V of that.
+
+## 2. Ports
+
+The subcircuit pins are listed below in netlist order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | dump current returns to vdd |
+| ngate | input | shared gate line from bias_dist |
+| core_en | input | high enables both outputs |
+| tune0 to tune3 | input | static code, tune0 is the least significant bit |
+| outi, outq | output | current sinks into the I and Q tuning-pair tails |
+
+## 3. Code mapping
+
+The units steered to each output follow the code as shown below. Units that are not steered are dumped to vdd.
+
+| Input | Units per output | Nominal current |
+|---|---|---|
+| core_en | 4 (floor) | 0.8 mA |
+| tune0 | 1 | 0.2 mA |
+| tune1 | 2 | 0.4 mA |
+| tune2 | 4 | 0.8 mA |
+| tune3 | 8 | 1.6 mA |
+| core_en low | none, all switches open | 0 |
+
+## 4. Block bench
+
+The block bench drives the DAC from bias_dist, which takes an ideal 50 uA sink at ibias, and loads each output with a tune_pair whose gates sit at vdd, the tank's DC level, with acquire low and 5 ohm from each drain to vdd. The code pins and core_en are driven through sky130_fd_sc_hd__buf_2 cells. The DAC and its loads have their own supply source, so the supply current is that of the DAC alone. Core_en rises at 100 ns and the code counts from 0 to 15 from 200 ns, 20 ns per code. Each current is the mean over the last 8 ns of its code. The bench also sweeps the drain of one unit on ngate to find its saturation knee, the drain voltage where the unit falls 1 % under its saturation line.
+
+The typical run is `ngspice -b benches/blocks/dac.sp` from the repository root. The slow run uses the same deck with the ss section, 1.62 V and -40 C:
+
+    sed -e 's/sky130.lib.spice tt$/sky130.lib.spice ss/' -e 's/^\.param vdd     = 1.8$/.param vdd     = 1.62/' \
+        -e 's/^\.temp 27$/.temp -40/' benches/blocks/dac.sp > /tmp/dac_ss.sp && ngspice -b /tmp/dac_ss.sp
+
+The ss section keeps the poly resistors at their typical values. The kit path is written in full in the deck because ngspice does not expand environment variables in .lib lines.
+
+## 5. Results
+
+All figures below come from the schematic netlist (build/cells/tune_dac.spice, from `make cells`) in the two runs of Section 4. The output currents per code are given in the following table. outq equals outi to every printed digit, since these runs have no mismatch.
+
+| Code | Nominal (mA) | tt, 1.8 V, 27 C (mA) | ss, 1.62 V, -40 C (mA) |
+|---|---|---|---|
+| 0 | 0.8 | 0.791 | 0.781 |
+| 1 | 1.0 | 0.988 | 0.975 |
+| 2 | 1.2 | 1.185 | 1.170 |
+| 3 | 1.4 | 1.383 | 1.364 |
+| 4 | 1.6 | 1.579 | 1.558 |
+| 5 | 1.8 | 1.776 | 1.752 |
+| 6 | 2.0 | 1.973 | 1.945 |
+| 7 | 2.2 | 2.169 | 2.138 |
+| 8 | 2.4 | 2.366 | 2.332 |
+| 9 | 2.6 | 2.561 | 2.524 |
+| 10 | 2.8 | 2.757 | 2.716 |
+| 11 | 3.0 | 2.953 | 2.908 |
+| 12 | 3.2 | 3.148 | 3.100 |
+| 13 | 3.4 | 3.344 | 3.291 |
+| 14 | 3.6 | 3.539 | 3.482 |
+| 15 | 3.8 | 3.734 | 3.673 |
+
+The summary figures printed by the same runs are given below.
+
+| Figure | Name printed | tt | ss, cold |
+|---|---|---|---|
+| Largest step | step_max_ua | 197.4 uA | 194.6 uA |
+| Smallest step | step_min_ua | 194.9 uA | 190.6 uA |
+| I to Q mismatch, largest over codes | mismatch_iq_max_pct | 0 % | 0 % |
+| Supply current, lowest over codes | idd_ma_min | 7.467 mA | 7.346 mA |
+| Supply current, highest over codes | idd_ma_max | 7.510 mA | 7.409 mA |
+| Supply current with core_en low | idd_off_ua | 0.001 uA | 0.0001 uA |
+| Settling to 1 % after core_en | settle_core_en_ns | 11.2 ns | 12.0 ns |
+| Gate line | ngate_v | 1.048 V | 1.076 V |
+| Unit current at 1.0 V drain | i_unit_ua | 199.2 uA | 198.8 uA |
+| Lowest unit drain, over codes | vd_min_v | 0.693 V | 0.478 V |
+| Unit knee | knee_v | 0.507 V | 0.470 V |
+| Headroom above the knee | headroom_mv | 186 mV | 8 mV |
+| ibias pin | ibias_v | 0.300 V | 0.023 V |
+
+The outputs run about 1.5 % under nominal at the top code at tt, because the units sit at a lower drain voltage than the diode unit of bias_dist. The steps shrink slightly with the code for the same reason. The supply current varies by 0.6 % at tt and 0.8 % at the slow corner. At the slow corner the top code leaves the units at their knee, so the output there is 1.6 % under its typical value.
+
+## 6. Mismatch
+
+Two samples of the tt_mm section were run with fixed seeds, `ngspice -D rndseed=N -b` on the deck with tt replaced by tt_mm, for N = 1 and 2. They are given in the table below.
+
+| Seed | Code 0, outi / outq (mA) | Code 15, outi / outq (mA) | step_min_ua | step_max_ua | mismatch_iq_max_pct |
+|---|---|---|---|---|---|
+| 1 | 0.821 / 0.803 | 3.840 / 3.844 | 183.2 | 231.5 | 2.8 |
+| 2 | 0.770 / 0.773 | 3.576 / 3.586 | 143.8 | 193.8 | 1.5 |
+
+In both samples the extreme step is the code 7 to 8 transition, at 1.17 and 0.73 times the typical step. The spread is the mismatch of the units themselves. A step 1.17 times the typical one takes the band's largest frequency step from 24 MHz to about 28 MHz, close to its 30 MHz limit.
+
+## 7. Limits
+
+The unit's headroom at 1.62 V and -40 C is set by the tuning pair's tail voltage, not by the DAC. A wider tuning pair, or a unit with less degeneration drop, would restore it. The bias_dist input holds ibias at 23 mV at that corner, so the bench uses an ideal sink there. The high-resistance poly corner of the ss_cold and ss_hot sign-off corners is not covered by these runs.

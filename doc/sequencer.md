@@ -1,0 +1,84 @@
+# wake_seq sequencer
+
+## 1. Design
+
+The sequencer wakes the enkwad macro from power-down and holds it there while enable is low. It is written in SystemVerilog (rtl/wake_seq.sv) and synthesized onto sky130_fd_sc_hd. It contains a power-down latch, a two-flop synchronizer on enable, a five-stage shift chain and a registered acquire flag. Every flop is a dfrtp with its asynchronous reset driven by the latch.
+
+Enable low sets the latch at once. The latch drives bias_off high and bias_en low and holds every flop in reset. It is released only when enable is high and every flop reads reset, so bias_en rises within one gate delay of enable in a normal wake-up. The synchronizer then shifts enable through the chain at 40 MHz. core_en rises two cycles after synchronization, acquire is high for the first cycle of core_en (ACQUIRE_CYCLES = 1), and ready rises five cycles after synchronization. tune follows code, except during acquire, when it is 4'b1111.
+
+The latch is a combinational loop by intent. Yosys therefore reports it, and the resets that it drives, as logic loops, and `make seq-lint` accepts those warnings and no others. The latch has no defined state at power-up, so enable must be low while the supply comes up.
+
+The synthesized netlist contains 18 cells against a budget of 25: eight dfrtp_1, two or4_1, four or2_0, and one each of nand2_1, o21ai_0, clkinv_1 and nor2b_1. The nand2_1 and the o21ai_0 form the latch.
+
+## 2. Ports
+
+The ports are listed below. The buses appear as separate pins (code0 to code3, tune0 to tune3) in the SPICE views.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 40 MHz clock, may be stopped in power-down |
+| enable | input | asynchronous, high wakes the macro, low powers it down at once |
+| code[3:0] | input | static tuning code |
+| bias_en | output | bias enable, the inverse of bias_off |
+| bias_off | output | high in power-down, drives the power-down switches |
+| core_en | output | enables the tails and the tuning DAC |
+| acquire | output | high for the first cycle of core_en |
+| ready | output | high once the wake-up has finished |
+| tune[3:0] | output | code, or 4'b1111 during acquire |
+
+Two views share these ports. wake_seq_cosim (netlist/wake_seq_cosim.spice) runs the RTL in ngspice's d_cosim with Icarus and has no supply pins. Its inputs switch at half of the deck's `vdd` parameter and its outputs swing from 0 to `vdd` with 100 ps edges. The deck must define the d_cosim model `wake_seq_vvp` with the path of build/seq/wake_seq.vvp and delay=10p, as the file's header shows. wake_seq_cells (build/seq/wake_seq_cells.spice) is the synthesized netlist of kit cells and adds vdd and vss after tune3.
+
+## 3. Timing
+
+The wake-up times below are measured from enable crossing half supply to each output crossing half supply. The first column comes from `make seq-cosim` (RTL in d_cosim, enable 1 ns before a clock edge, or 1 ns after one where stated). The second comes from `make seq-glitch`, in which the kit cells at transistor level (schematic view, tt, 1.8 V, 27 C, through buf_2 into 100 fF) wake again after a 1 ns glitch that ends 19 ns before a clock edge.
+
+| Event | RTL, d_cosim | Kit cells, tt | Requirement |
+|---|---|---|---|
+| bias_en rises | 0.07 ns | | at once |
+| core_en rises | 76.1 ns, 99.1 ns late | 96.7 ns | 75 to 100 ns |
+| acquire rises | 76.1 ns | | with core_en |
+| acquire falls | 101.1 ns | | one cycle later |
+| ready rises | 151.1 ns, 174.1 ns late | 171.7 ns | 150 to 175 ns, limit 200 ns |
+| bias_en falls after enable falls | 0.07 ns | | at once |
+| ready falls after enable falls | 0.07 ns | | at once |
+
+The same run reads tune as 15 during acquire and as 5 one cycle later with code 0101.
+
+## 4. Enable glitches
+
+A low pulse of enable that fires the power-down switches must also reset every flop, or ready can stay high while the bias recovers. The latch guarantees this, because once it is set it holds the flops' reset until all of them read reset. A pulse too short to set the latch does not reach bias_off at all. Both outcomes pass. A pass requires either no bias_off pulse above half supply with ready and core_en high to the end of the run, or ready and core_en falling within 10 ns and a new wake-up inside the windows of Section 3 (with 1 to 2 ns allowed for the buffers).
+
+The sweep below was made with `make seq-glitch`. It runs the kit cells at transistor level (schematic view) with ready high, and starts the glitch 3 ns after a rising clock edge, while the flops' masters hold their data. Enable has 20 ps edges and the width is taken at half supply. bias_off is measured after the buf_2 into 100 fF, and the reset width on the flops' reset line. The slow corner is ss at 1.62 V and -40 C.
+
+| Width (ns) | tt bias_off (ns) | tt reset (ns) | tt result | ss bias_off (ns) | ss reset (ns) | ss result |
+|---|---|---|---|---|---|---|
+| 0.05 | none | none | untouched | none | none | untouched |
+| 0.1 | 0.73 | 0.90 | reset | none | none | untouched |
+| 0.2 | 0.64 | 0.84 | reset | 1.12 | 1.54 | reset |
+| 0.3 | 0.65 | 0.84 | reset | 1.10 | 1.53 | reset |
+| 0.4 | 0.70 | 0.89 | reset | 1.11 | 1.54 | reset |
+| 0.5 | 0.71 | 0.89 | reset | 1.13 | 1.55 | reset |
+| 0.6 | 0.71 | 0.89 | reset | 1.15 | 1.57 | reset |
+| 0.8 | 0.70 | 0.89 | reset | 1.11 | 1.53 | reset |
+| 1.0 | 0.79 | 0.97 | reset | 1.10 | 1.53 | reset |
+| 1.5 | 1.31 | 1.46 | reset | 1.10 | 1.53 | reset |
+| 2 | 1.81 | 1.96 | reset | 1.55 | 1.95 | reset |
+| 5 | 4.81 | 4.96 | reset | 4.56 | 4.95 | reset |
+
+All 24 cases pass, and every reset lasts at least 0.84 ns at tt and 1.53 ns at ss. The Liberty minimum reset width of dfrtp_1 is 0.42 ns at ss, -40 C and 1.60 V. Finer runs of the same deck, with only the list of widths changed, place the threshold between 0.080 ns (untouched) and 0.085 ns (reset of 0.87 ns) at tt, and between 0.12 ns and 0.14 ns (reset of 1.68 ns) at ss. Near the threshold the latch resolves cleanly, and the reset is no shorter there than for wide pulses.
+
+## 5. Power-down current
+
+`make seq-leak` gives 3.2 nA from vdd for the sequencer's cells (idd_na = 3.17) at ff, 1.98 V and 85 C, with enable low and the clock stopped low. The figure is the average of a transient from 100 to 200 ns on the kit cells at transistor level (schematic view). The budget is 1 uA for the sequencer and the interface cells. Note that the kit's cell netlists give no junction areas, so junction leakage is left out. The Liberty tables give 0.33 uW (about 0.17 uA) for the same cells at ff, 100 C and 1.95 V, which is also within the budget.
+
+## 6. Build and benches
+
+The make targets below build the views and run the benches from the project root.
+
+| Target | Action |
+|---|---|
+| seq | build/seq/wake_seq.vvp for d_cosim, and build/seq/wake_seq_cells.spice from Yosys |
+| seq-lint | Icarus and Yosys lint, failing on any warning other than the latch loops |
+| seq-cosim | benches/blocks/seq_cosim.sp, wake-up and power-down timing in d_cosim |
+| seq-glitch | benches/blocks/seq_glitch.sp at tt and at ss, one line a case and a failure count |
+| seq-leak | benches/blocks/seq_leak.sp, power-down current at ff, 1.98 V and 85 C |

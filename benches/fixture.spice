@@ -23,10 +23,11 @@ xsink ibias nref vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
 * in for it. Samples are held for 10 ps, so a sigma of in / sqrt(2 * 10 ps)
 * gives the one-sided density in. The tank's .noise (benches/blocks/tank_noise.sp,
 * tt) gives in = 6 pA/rtHz at 2.4 GHz, hence the default sigma of 1.34 uA.
-* A 5 ps RC smooths the steps, which otherwise stall the time step.
+* A 5 ps RC smooths the steps. The draws start off the 100 ps grid of the
+* digital edges, since coincident breakpoints stall the time step.
 
 .subckt start_noise p n sigma=1.34u
-vrandom draw 0 dc 0 trrandom(2 10p 0 1 0)
+vrandom draw 0 dc 0 trrandom(2 10p 1.0037n 1 0)
 rsmooth draw smooth 1k
 csmooth smooth 0 5f
 bnoise p n i = {sigma} * v(smooth)

@@ -162,20 +162,22 @@ def elements():
 # Netlist
 # ------------------------------------------------------------------------------
 
+def winding_rows(name, a, b, centre, inductance, resistance, tag):
+    """Two coupled halves of one winding, each with half the series loss."""
+    a_inner, b_inner = f"{a}_r", f"{b}_r"
+    return [(f"R{name}1{tag}", a, a_inner, resistance),
+            (f"L{name}1{tag}", a_inner, centre, inductance),
+            (f"L{name}2{tag}", centre, b_inner, inductance),
+            (f"R{name}2{tag}", b_inner, b, resistance)]
+
+
 def transformer_lines(values, p1, p2, pc, s1, s2, sc, sub, tag=""):
     """One transformer, flat, with element names carrying the tag."""
     v = values
-    p1i, p2i, s1i, s2i = (f"{node}_r" for node in (p1, p2, s1, s2))
     rows = [
         ("* windings, dots at the first node of each inductor",),
-        (f"Rp1{tag}", p1, p1i, v["rp"]),
-        (f"Lp1{tag}", p1i, pc, v["lp"]),
-        (f"Lp2{tag}", pc, p2i, v["lp"]),
-        (f"Rp2{tag}", p2i, p2, v["rp"]),
-        (f"Rs1{tag}", s1, s1i, v["rs"]),
-        (f"Ls1{tag}", s1i, sc, v["ls"]),
-        (f"Ls2{tag}", sc, s2i, v["ls"]),
-        (f"Rs2{tag}", s2i, s2, v["rs"]),
+        *winding_rows("p", p1, p2, pc, v["lp"], v["rp"], tag),
+        *winding_rows("s", s1, s2, sc, v["ls"], v["rs"], tag),
         ("* couplings",),
         (f"Kp{tag}", f"Lp1{tag}", f"Lp2{tag}", v["kh"]),
         (f"Ks{tag}", f"Ls1{tag}", f"Ls2{tag}", v["kh"]),

@@ -17,23 +17,6 @@ xsink ibias nref vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
 .ends ref_sink
 
 * ------------------------------------------------------------------------------
-* Start-up noise across one tank
-* ------------------------------------------------------------------------------
-* Transient analysis has no device noise, so a seeded Gaussian current stands
-* in for it. Samples are held for 10 ps, so a sigma of in / sqrt(2 * 10 ps)
-* gives the one-sided density in. The tank's .noise (benches/blocks/tank_noise.sp,
-* tt) gives in = 6 pA/rtHz at 2.4 GHz, hence the default sigma of 1.34 uA.
-* A 5 ps RC smooths the steps. The draws start off the 100 ps grid of the
-* digital edges, since coincident breakpoints stall the time step.
-
-.subckt start_noise p n sigma=1.34u
-vrandom draw 0 dc 0 trrandom(2 10p 1.0037n 1 0)
-rsmooth draw smooth 1k
-csmooth smooth 0 5f
-bnoise p n i = {sigma} * v(smooth)
-.ends start_noise
-
-* ------------------------------------------------------------------------------
 * Wake-up drive without the sequencer
 * ------------------------------------------------------------------------------
 * Static benches replay the sequencer's order with 100 ps edges through kit
@@ -73,9 +56,11 @@ xdrive_tune3    set_tune3    vss vss vdig vdig tune3    sky130_fd_sc_hd__buf_1
 * Forced start in the wrong mode
 * ------------------------------------------------------------------------------
 * Quadrature currents with Q leading I drive both tanks for t_force from
-* t_start, so the tanks begin in the mode that must die out.
+* t_start, so the tanks begin in the mode that must die out. The default
+* 2.0 GHz is near the wrong mode's frequency during acquire, which lies well
+* below its frequency at the running code.
 
-.subckt force_mode ip in qp qn amplitude=0 t_start=15n t_force=10n frequency=2.1g
+.subckt force_mode ip in qp qn amplitude=0 t_start=15n t_force=10n frequency=2.0g
 bforce_i ip in i = {amplitude} * sin(2 * pi * {frequency} * time)
 +        * (time > {t_start}) * (time < {t_start + t_force})
 bforce_q qp qn i = {amplitude} * cos(2 * pi * {frequency} * time)
@@ -86,9 +71,10 @@ bforce_q qp qn i = {amplitude} * cos(2 * pi * {frequency} * time)
 * Macro with static enables, mixer loads and start-up noise
 * ------------------------------------------------------------------------------
 * Only vdd feeds the macro. The drivers and the reference have supplies of
-* their own inside the fixture.
+* their own inside the fixture. The noise draws sit off the 100 ps grid of the
+* digital edges, since coincident breakpoints stall the time step.
 
-.subckt static_macro vdd vss lo_ip lo_in lo_qp lo_qn code=8 force=0
+.subckt static_macro vdd vss lo_ip lo_in lo_qp lo_qn code=8 force=0 t_noise=10.0037n
 vdig       vdig       vss {vdd}
 vref       ref_supply vss {vdd}
 xref       ibias ref_supply vss ref_sink
@@ -96,8 +82,7 @@ xdrive     bias_en bias_off core_en acquire tune0 tune1 tune2 tune3 vdig vss
 +          wake_drive code={code}
 xcore      vdd vss ibias bias_en bias_off core_en acquire tune0 tune1 tune2 tune3
 +          lo_ip lo_in lo_qp lo_qn ip in qp qn enkwad_core
-xnoise_i   ip in start_noise
-xnoise_q   qp qn start_noise
+xnoise     ip in qp qn start_noise t_start={t_noise}
 xforce     ip in qp qn force_mode amplitude={force}
 xload_ip   lo_ip vss mixer_load
 xload_in   lo_in vss mixer_load
@@ -109,9 +94,12 @@ xload_qn   lo_qn vss mixer_load
 * Macro woken by its sequencer
 * ------------------------------------------------------------------------------
 * The deck defines the d_cosim model wake_seq_vvp, since only it knows the
-* project root. The clock runs at 40 MHz and enable rises at t_enable.
+* project root. The clock runs at 40 MHz and enable rises at t_enable. The
+* start-up noise begins 5 ns before core_en, which rises three clock periods
+* after the first clock edge that sees enable.
 
 .subckt seq_macro vdd vss enable_out ready lo_ip lo_in lo_qp lo_qn code=8 t_enable=24n
+.param t_noise = {25n * ceil(t_enable / 25n) + 70.0037n}
 vdig       vdig       vss {vdd}
 vref       ref_supply vss {vdd}
 xref       ibias ref_supply vss ref_sink
@@ -131,8 +119,7 @@ xseq       clk enable_out code0 code1 code2 code3 bias_en bias_off core_en acqui
 +          ready tune0 tune1 tune2 tune3 wake_seq_cosim
 xcore      vdd vss ibias bias_en bias_off core_en acquire tune0 tune1 tune2 tune3
 +          lo_ip lo_in lo_qp lo_qn ip in qp qn enkwad_core
-xnoise_i   ip in start_noise
-xnoise_q   qp qn start_noise
+xnoise     ip in qp qn start_noise t_start={t_noise}
 xload_ip   lo_ip vss mixer_load
 xload_in   lo_in vss mixer_load
 xload_qp   lo_qp vss mixer_load

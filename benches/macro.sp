@@ -1,11 +1,13 @@
 * ==============================================================================
 * macro.sp  enkwad whole macro at code 8 woken by its sequencer
 * ==============================================================================
-* 400 ns from power-down. The meter reads 340 to 400 ns (benches/figures.py
-* macro), and the supply current is averaged over the same window.
+* From power-down until 60 ns after ready, which rises at 175 ns. The meter
+* reads the last 25 ns (benches/figures.py macro), and the supply current is
+* averaged over the same window.
 
 .include $ROOT/netlist/wake_seq_cosim.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start_noise.spice
 .include $ROOT/netlist/xfmr.spice
 .include $ROOT/netlist/mixer_load.spice
 .include $ROOT/netlist/enkwad_core.spice
@@ -21,8 +23,8 @@ set wr_vecnames
 set wr_singlescale
 set numdgt = 15
 save lo_ip lo_in lo_qp lo_qn vdd#branch
-tran 5p 400n 0 5p
-meas tran idd avg vdd#branch from=340n to=400n
+tran 5p 236n 0 5p
+meas tran idd avg vdd#branch from=211n to=236n
 let idd_ma = -idd * 1e3
 print idd_ma
 let vi = v(lo_ip) - v(lo_in)

@@ -1,11 +1,13 @@
 * ==============================================================================
 * wake.sp  enkwad wake-up from power-down with its sequencer
 * ==============================================================================
-* 400 ns from power-down, enable 1 ns before a rising clock edge. Sign-off
-* sets the code. The meter reads ready and the outputs (figures.py wake).
+* From power-down until 60 ns after ready, which rises 150 ns after the first
+* clock edge that sees enable. benches/sweep.py wake sets the code and the
+* enable time, and reads ready and the outputs.
 
 .include $ROOT/netlist/wake_seq_cosim.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start_noise.spice
 .include $ROOT/netlist/xfmr.spice
 .include $ROOT/netlist/mixer_load.spice
 .include $ROOT/netlist/enkwad_core.spice
@@ -13,17 +15,18 @@
 .model wake_seq_vvp d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/seq/wake_seq.vvp"]
 
-.param code = 0
+.param code     = 0
+.param t_enable = 24n
 
 vdd  vdd 0 {vdd}
-xdut vdd 0 enable ready lo_ip lo_in lo_qp lo_qn seq_macro code={code}
+xdut vdd 0 enable ready lo_ip lo_in lo_qp lo_qn seq_macro code={code} t_enable={t_enable}
 
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt = 15
 save lo_ip lo_in lo_qp lo_qn ready enable
-tran 5p 400n 0 5p
+tran 5p 260n 0 5p
 let vi = v(lo_ip) - v(lo_in)
 let vq = v(lo_qp) - v(lo_qn)
 let ready = v(ready)

@@ -20,6 +20,15 @@ HYSTERESIS_FRACTION    = 0.05    # of the window's peak amplitude, each side of 
 FREQUENCY_TOLERANCE    = 0.02    # relative, I against Q crossing rate
 PERIOD_TOLERANCE       = 0.25    # relative, any period against the median
 LAG_SPREAD_LIMIT_DEG   = 30.0    # any single lag against the mean lag
+# Q at 0.1 % off the frequency of I slips 3.6 degrees in 10 periods, while a
+# lag wobbling 1 degree either side of its mean tilts that fit by up to 2.6.
+# A second tone on the outputs scatters single lags by tens of degrees, so a
+# trend counts only where the fit resolves it.
+LAG_DRIFT_LIMIT_DEG    = 3.0     # fitted Q lag trend across the whole window
+LAG_DRIFT_SIGNIFICANCE = 4.0     # that trend against its standard error
+EDGE_GAP_PERIODS       = 1.0     # window end to its nearest crossing
+SWING_PART_FRACTION    = 0.25    # of the window, at least a period, each end
+SWING_RETENTION        = 0.5     # last part's swing against the first part's
 WINDOW_EDGE_TOLERANCE  = 1e-9    # relative to the data span, for printed time rounding
 
 OPERATORS = "+-*/^"
@@ -223,9 +232,71 @@ def _wrap(degrees):
     return 180.0 if wrapped <= -180.0 else wrapped
 
 
+def _lag_drift(i_times, i_rising, q_times, q_rising, span):
+    """Fitted change of the Q lag across a window of span seconds and its
+    standard error, in degrees, positive when Q falls behind."""
+    # Each Q crossing is placed on the cycle count of I, interpolated between
+    # the I crossings around it, so the lag needs no unwrapping and a chirp
+    # shared by I and Q leaves it flat.
+    at, lags, rising = [], [], []
+    for direction in (True, False):
+        reference = i_times[i_rising == direction]
+        follower = q_times[q_rising == direction]
+        if len(reference) < 2:
+            continue
+        inside = np.flatnonzero((follower >= reference[0])
+                                & (follower <= reference[-1]))
+        if len(inside) < 2:
+            continue
+        cycles = np.interp(follower[inside], reference,
+                           np.arange(len(reference)))
+        at.append(follower[inside])
+        lags.append(360.0 * (cycles - inside))
+        rising.append(np.full(len(inside), direction))
+    if not at:
+        return 0.0, math.inf
+
+    # common slope, separate offsets for rising and falling edges
+    at, lags, rising = (np.concatenate(part) for part in (at, lags, rising))
+    design = np.column_stack([(at - at.min()) / span, rising, ~rising])
+    design = design[:, np.any(design, axis=0)].astype(float)
+    if len(lags) <= design.shape[1]:
+        return 0.0, math.inf
+    solution, *_ = np.linalg.lstsq(design, lags, rcond=None)
+
+    # standard error of the slope
+    residual = lags - design @ solution
+    variance = residual @ residual / (len(lags) - design.shape[1])
+    error = math.sqrt(variance * np.linalg.pinv(design.T @ design)[0, 0])
+    return float(solution[0]), error
+
+
 # ------------------------------------------------------------------------------
 # Meter
 # ------------------------------------------------------------------------------
+
+def _sustained(label, time, signal, times, period):
+    # crossings up to both ends of the window
+    span = time[-1] - time[0]
+    gaps = (("first", times[0] - time[0]), ("last", time[-1] - times[-1]))
+    for end, gap in gaps:
+        if gap > EDGE_GAP_PERIODS * period:
+            raise MeasureError(f"not sustained: {label} has no zero crossing "
+                               f"in the {end} {gap / period:.1f} periods of "
+                               f"the window, the limit is "
+                               f"{EDGE_GAP_PERIODS:g}")
+
+    # swing kept from the first part to the last
+    part = max(SWING_PART_FRACTION * span, period)
+    early = 0.5 * np.ptp(signal[time <= time[0] + part])
+    late = 0.5 * np.ptp(signal[time >= time[-1] - part])
+    if late < SWING_RETENTION * early:
+        raise MeasureError(f"not sustained: {label} swings {late * 1e3:.3g} "
+                           f"mV peak at the end of the window against "
+                           f"{early * 1e3:.3g} mV at its start, "
+                           f"{late / early:.0%} where the limit is "
+                           f"{SWING_RETENTION:.0%}")
+
 
 def _edges(label, time, signal, min_periods):
     swing = 0.5 * (signal.max() - signal.min())
@@ -236,6 +307,9 @@ def _edges(label, time, signal, min_periods):
     if len(times) < 3:
         raise MeasureError(f"not oscillating: {label} has {len(times)} zero "
                            f"crossings in the window")
+    period = _period(times, rising)
+    _sustained(label, time, signal, times, period)
+
     periods = (len(times) - 1) // 2
     if periods < min_periods:
         raise MeasureError(f"truncated: {label} has {periods} whole periods in "
@@ -251,7 +325,7 @@ def _edges(label, time, signal, min_periods):
             raise MeasureError(f"not a steady oscillation: a period of {label} "
                                f"is {worst:.0%} off the median, the limit is "
                                f"{PERIOD_TOLERANCE:.0%}")
-    return times, rising, periods
+    return times, rising, period, periods
 
 
 def measure(time, i, q, start, stop, min_periods=MIN_PERIODS):
@@ -294,16 +368,26 @@ def measure(time, i, q, start, stop, min_periods=MIN_PERIODS):
         raise MeasureError(f"truncated: {len(time)} samples in the window")
 
     # crossings and frequency
-    i_times, i_rising, periods = _edges("I", time, i, min_periods)
-    q_times, q_rising, _ = _edges("Q", time, q, min_periods)
-    i_period = _period(i_times, i_rising)
-    q_period = _period(q_times, q_rising)
+    i_times, i_rising, i_period, periods = _edges("I", time, i, min_periods)
+    q_times, q_rising, q_period, _ = _edges("Q", time, q, min_periods)
     mismatch = abs(i_period / q_period - 1.0)
     if mismatch > FREQUENCY_TOLERANCE:
         raise MeasureError(f"frequency mismatch: I at {1e-9 / i_period:.6g} GHz, "
                            f"Q at {1e-9 / q_period:.6g} GHz, apart by "
                            f"{mismatch:.1%}, the limit is "
                            f"{FREQUENCY_TOLERANCE:.0%}")
+
+    # lock
+    span = time[-1] - time[0]
+    drift, error = _lag_drift(i_times, i_rising, q_times, q_rising, span)
+    if (abs(drift) > LAG_DRIFT_LIMIT_DEG
+            and abs(drift) > LAG_DRIFT_SIGNIFICANCE * error):
+        slip = drift * i_period / (360.0 * span)
+        raise MeasureError(f"not locked: the Q lag drifts {drift:+.1f} "
+                           f"degrees across the window, as if Q ran "
+                           f"{abs(slip):.2%} "
+                           f"{'slower' if slip > 0 else 'faster'} than I, the "
+                           f"limit is {LAG_DRIFT_LIMIT_DEG:g}")
 
     # lag, each edge direction on its own so offsets cancel
     means = []

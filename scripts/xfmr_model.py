@@ -24,6 +24,12 @@ Q_PRIMARY   = 8.0
 Q_SECONDARY = 4.0
 K_STRAY     = 0.002     # I primary to Q primary, 500 um apart
 
+# The overlap capacitance is spread along both windings, whose voltages fall
+# linearly to zero at the centre taps. A sixth of it at each end stores the
+# same energy as the distributed overlap for any primary and secondary swing.
+# The plain 2-pi split (a half at each end) would overstate it threefold.
+OVERLAP_END_SHARE = 1 / 6
+
 # The two halves of a centre-tapped winding are interleaved turns of one
 # spiral. Their coupling sets only the common-mode inductance at the centre
 # tap; the differential L, k and Q do not depend on it.
@@ -150,7 +156,7 @@ def elements():
         "ks":   stray_half_coupling(),
         "cpp":  caps["cpp"],
         "css":  caps["css"],
-        "cps2": caps["cps"] / 2,
+        "cps_end": caps["cps"] * OVERLAP_END_SHARE,
         "cbp4": caps["cbp"] / 4,
         "cbp2": caps["cbp"] / 2,
         "cbs4": caps["cbs"] / 4,
@@ -188,8 +194,8 @@ def transformer_lines(values, p1, p2, pc, s1, s2, sc, sub, tag=""):
         ("* winding capacitances",),
         (f"Cpp{tag}", p1, p2, v["cpp"]),
         (f"Css{tag}", s1, s2, v["css"]),
-        (f"Cps1{tag}", p1, s1, v["cps2"]),
-        (f"Cps2{tag}", p2, s2, v["cps2"]),
+        (f"Cps1{tag}", p1, s1, v["cps_end"]),
+        (f"Cps2{tag}", p2, s2, v["cps_end"]),
         (f"Cbp1{tag}", p1, sub, v["cbp4"]),
         (f"Cbpc{tag}", pc, sub, v["cbp2"]),
         (f"Cbp2{tag}", p2, sub, v["cbp4"]),

@@ -13,14 +13,17 @@ import pytest
 
 from enkwad.measure import MeasureError, measure, read_waveform
 
-ROOT      = Path(__file__).resolve().parents[1]
-CASES     = ROOT / "tests" / "cases"
-FREQUENCY = 2.4e9
-PERIOD    = 1.0 / FREQUENCY
-I_NAME    = "v(lo_ip)-v(lo_in)"
-Q_NAME    = "v(lo_qp)-v(lo_qn)"
-START     = 3.1 * PERIOD
-STOP      = 27.9 * PERIOD
+ROOT       = Path(__file__).resolve().parents[1]
+CASES      = ROOT / "tests" / "cases"
+FREQUENCY  = 2.4e9
+PERIOD     = 1.0 / FREQUENCY
+I_NAME     = "v(lo_ip)-v(lo_in)"
+Q_NAME     = "v(lo_qp)-v(lo_qn)"
+START      = 3.1 * PERIOD
+STOP       = 27.9 * PERIOD
+SHORT_STOP = START + 10 * PERIOD
+WINDOWS    = [pytest.param(STOP, 10, id="long"),
+              pytest.param(SHORT_STOP, 9, id="ready")]
 
 
 # ------------------------------------------------------------------------------
@@ -78,6 +81,26 @@ def edit_line(path, number, edit):
     lines[number - 1] = edit(lines[number - 1])
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def tone(time, frequency=FREQUENCY):
+    return 2 * np.pi * frequency * time
+
+
+def write_phases(path, time, phase_i, phase_q, envelope=1.0):
+    return write_pair(path, time, 0.5 * envelope * np.sin(phase_i),
+                      0.5 * envelope * np.sin(phase_q))
+
+
+def jitter(time, degrees, rng):
+    # phase knots a quarter period apart, one under each crossing of I and Q
+    knots = np.arange(0.0, time[-1] + PERIOD, PERIOD / 4)
+    steps = np.radians(rng.normal(0.0, degrees, len(knots)))
+    return np.interp(time, knots, steps)
+
+
+def along(time, stop):
+    return (time - START) / (stop - START)
 
 
 # ------------------------------------------------------------------------------
@@ -317,6 +340,135 @@ def test_irregular_period(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+@pytest.mark.parametrize("offset", [1e-3, -1e-3, 1e-2, -1e-2])
+def test_frequency_offset(tmp_path, offset, stop, min_periods):
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=7)
+    q_phase = tone(time, (1 + offset) * FREQUENCY) - np.pi / 2
+    path = write_phases(tmp_path / "offset.txt", time, tone(time), q_phase)
+    speed = "faster" if offset > 0 else "slower"
+    with pytest.raises(MeasureError, match=f"not locked: .* Q ran .* {speed}"):
+        measure_file(path, stop=stop, min_periods=min_periods)
+
+
+def jittered_file(tmp_path, offset):
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=8)
+    rng = np.random.default_rng(9)
+    i_phase = tone(time) + jitter(time, 0.3, rng)
+    q_phase = (tone(time, (1 + offset) * FREQUENCY) - np.pi / 2
+               + jitter(time, 0.3, rng))
+    return write_phases(tmp_path / "jitter.txt", time, i_phase, q_phase)
+
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+def test_jittered_lock(tmp_path, stop, min_periods):
+    result = measure_file(jittered_file(tmp_path, 0.0), stop=stop,
+                          min_periods=min_periods)
+    assert result.q_lag_deg == pytest.approx(90.0, abs=0.3)
+    assert result.frequency == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_jittered_offset(tmp_path, offset):
+    # Checked over the long window only. In ten periods this jitter leaves the
+    # slip of a 0.1 % offset under two standard deviations above the limit.
+    with pytest.raises(MeasureError, match="not locked"):
+        measure_file(jittered_file(tmp_path, offset))
+
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+@pytest.mark.parametrize("sweep", [1e-2, -1e-2])
+def test_common_chirp(tmp_path, sweep, stop, min_periods):
+    # I and Q sweep together by the given fraction across the window
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=10)
+    rate = sweep / (stop - START)
+    phase = tone(time + 0.5 * rate * (time - START) ** 2)
+    path = write_phases(tmp_path / "chirp.txt", time, phase, phase - np.pi / 2)
+    result = measure_file(path, stop=stop, min_periods=min_periods)
+    assert result.q_lag_deg == pytest.approx(90.0, abs=0.5)
+    assert result.frequency == pytest.approx((1 + sweep / 2) * FREQUENCY,
+                                             rel=2e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 90.0, 180.0, 270.0])
+@pytest.mark.parametrize("cycles", [0.5, 1.0, 2.0])
+def test_lag_wobble(tmp_path, cycles, phase):
+    # one degree either side of 90 across a ten period window
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=11)
+    turns = cycles * along(time, SHORT_STOP)
+    wobble = np.sin(2 * np.pi * turns + np.radians(phase))
+    q_phase = tone(time) - np.radians(90.0 + wobble)
+    path = write_phases(tmp_path / "wobble.txt", time, tone(time), q_phase)
+    result = measure_file(path, stop=SHORT_STOP, min_periods=9)
+    assert result.q_lag_deg == pytest.approx(90.0, abs=1.0)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3, 0.6, 1.0, 1.4, 2.1])
+def test_second_tone(tmp_path, delay):
+    # a second quadrature tone 10 dB down, as on a core that carries another
+    # mode, scatters single lags without a lock failure
+    time = ragged_time(40 * PERIOD, PERIOD / 40, seed=12)
+    second = tone(time, 1.365 * FREQUENCY) + 0.7
+    i = 0.5 * np.sin(tone(time)) + 0.16 * np.sin(second)
+    q = (0.5 * np.sin(tone(time) - np.pi / 2)
+         + 0.16 * np.sin(second - np.pi / 2))
+    path = write_pair(tmp_path / "second.txt", time, i, q)
+    start = START + delay * PERIOD
+    result = measure_file(path, start=start, stop=start + 10 * PERIOD,
+                          min_periods=9)
+    assert result.q_lag_deg == pytest.approx(90.0, abs=3.0)
+
+
+# ------------------------------------------------------------------------------
+# Sustained oscillation
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+@pytest.mark.parametrize("which", ["both", "Q"])
+def test_stop_inside_window(tmp_path, which, stop, min_periods):
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=13)
+    running = np.where(along(time, stop) < 0.6, 1.0, 0.0)
+    i = 0.5 * np.sin(tone(time)) * (running if which == "both" else 1.0)
+    q = 0.5 * np.sin(tone(time) - np.pi / 2) * running
+    path = write_pair(tmp_path / "stop.txt", time, i, q)
+    label = "I" if which == "both" else "Q"
+    with pytest.raises(MeasureError, match=f"not sustained: {label} has no "
+                                           f"zero crossing in the last"):
+        measure_file(path, stop=stop, min_periods=min_periods)
+
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+@pytest.mark.parametrize("shape", ["linear", "exponential"])
+def test_decay(tmp_path, shape, stop, min_periods):
+    # down to a fifth of the starting swing at the end of the window
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=14)
+    position = np.clip(along(time, stop), 0.0, 1.0)
+    if shape == "linear":
+        envelope = 1.0 - 0.8 * position
+    else:
+        envelope = 0.2 ** position
+    path = write_phases(tmp_path / "decay.txt", time, tone(time),
+                        tone(time) - np.pi / 2, envelope)
+    with pytest.raises(MeasureError, match="not sustained: I swings"):
+        measure_file(path, stop=stop, min_periods=min_periods)
+
+
+@pytest.mark.parametrize("stop, min_periods", WINDOWS)
+def test_growth(tmp_path, stop, min_periods):
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=15)
+    envelope = 1.0 + 0.1 * np.clip(along(time, stop), 0.0, 1.0)
+    path = write_phases(tmp_path / "growth.txt", time, tone(time),
+                        tone(time) - np.pi / 2, envelope)
+    result = measure_file(path, stop=stop, min_periods=min_periods)
+    assert result.q_lag_deg == pytest.approx(90.0, abs=0.05)
+    assert result.amplitude_i == pytest.approx(0.525, rel=1e-2)
+    assert result.amplitude_q == pytest.approx(0.525, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -369,3 +521,18 @@ def test_cli_rejects(tmp_path, case):
     assert run.returncode != 0
     assert run.stdout == ""
     assert run.stderr.strip()
+
+
+@pytest.mark.parametrize("case, message", [("offset", "not locked"),
+                                           ("stop", "not sustained")])
+def test_cli_rejects_lock_and_stop(tmp_path, case, message):
+    time = ragged_time(30 * PERIOD, PERIOD / 40, seed=16)
+    i = 0.5 * np.sin(tone(time))
+    q = 0.5 * np.sin(tone(time, 1.001 * FREQUENCY) - np.pi / 2)
+    if case == "stop":
+        q = 0.5 * np.sin(tone(time) - np.pi / 2) * (along(time, STOP) < 0.6)
+    path = write_pair(tmp_path / f"{case}.txt", time, i, q)
+    run = run_meter(str(path), "--start", str(START), "--stop", str(STOP))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert f"enkwad.measure: {path}: {message}" in run.stderr

@@ -1,0 +1,78 @@
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was read before design work by reviewers who had no part in it, in three rounds, and each finding was worked as a concrete failing case. The table below gives each finding with its severity, the fix carried by the design, and the bench, make target or row that covers it. A fix marked open is not yet in the design, and its rows stand in signoff/pending with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Both quadrature modes see the same tank conductance, so a parasitic lag of about 3 degrees picks the mode with Q leading I near 3.07 GHz.
+     - Serious
+     - The macro runs in the mode that lowers Leff, with Q lagging I and the frequency rising with the code. Acquisition adds about 20 degrees of lag during the first clock of core_en.
+     - Every start from noise (macro, band, steps, quad, wake), since the meter's signed lag fails a wrong-mode start. make mode-test and make mode-seeds at tt (doc/modes.md).
+   * - R2
+     - The kit's MIM moves +13.3 % and -12.4 % between corners, which put code 15 below 2.50 GHz at the slow corners.
+     - Serious
+     - tank_cap is 11 x 11 um, under 45 % of the tank. The band is budgeted with the kit's spread.
+     - code0_frequency and code15_frequency at the four corners. Code 0 is still above 2.38 GHz at tt and ff_hot (open).
+   * - R3
+     - Separate gate lines for the tails and the DAC give a relative noise of r = Itune / Icore of 6.1e-8 per root hertz and about -96.6 dBc/Hz at 1 MHz.
+     - Serious
+     - The tails and the DAC units sit on the one degenerated gate line ngate, so the reference's and the mirrors' noise cancels in r.
+     - phase_noise from the model, with the noise of r from transistor .noise. The model is not built yet (open).
+   * - R4
+     - A tank law with Q taken at 2.45 GHz put code 0 2.4 % high against the exact winding relation.
+     - Serious
+     - The model takes Q at the oscillation frequency and keeps the (r_p / omega Lp)^2 term.
+     - model_frequency at codes 0, 5, 10 and 15. The model is not built yet (open).
+   * - R5
+     - An open ibias pin in power-down is pulled below vss by the reference sink, and about 49 uA flows from vdd.
+     - Serious
+     - An nfet in bias_dist clamps ibias to vss in power-down.
+     - powerdown_current at ff_hot, with the bench's reference sink running.
+   * - R6
+     - A 0.4 ns low pulse of enable fires the power-down switches but is shorter than the flops' reset width, so ready stays high.
+     - Minor
+     - Enable is filtered before the switches and the flops, and the latch of R9 holds reset.
+     - make seq-glitch (kit cells as transistors, tt and ss). The sequencer's self-checking bench is not built yet (open).
+   * - R7
+     - A running coupling lag of 15 degrees multiplies the amplitude by g = 1 + k r sin(theta), which narrows the band to about 2.32 GHz at code 15 at the slow corners.
+     - Serious
+     - The running lag is the pairs' own. The series gate resistance is switched in only during acquisition.
+     - The band rows and code_step. doc/failures.md, entry 2, holds the scratch runs.
+   * - R8
+     - With hard-limited pairs the Q-leading mode is stable where m sin(theta) < 1/3, so codes 0 to 3 keep a wrong start.
+     - Serious
+     - During acquisition the DAC is forced to code 15 and the gate lag is switched in, so m sin(theta) is about 0.9.
+     - make mode-test (forced Q-leading start at codes 0, 8 and 15, tt) and make mode-seeds. The same test at every corner is open.
+   * - R9
+     - A delay-and-gate enable filter passes a pulse just above its threshold as one too short to reset the flops.
+     - Serious
+     - A latch of kit cells holds power-down and reset until every flop reads reset.
+     - make seq-glitch sweeps pulse widths around the threshold with the kit cells as transistors at tt and ss.
+   * - R10
+     - The acquisition shunt pfets of tune_pair sit on tank nodes that swing above vdd, beyond the kit's device ratings, with forward-biased source junctions.
+     - Serious
+     - Open. The switched lag must move to nodes within the supply.
+     - A device-voltage check of the wake and macro benches at the fast and slow corners (not built, open).
+   * - R11
+     - The transformer model puts half of the 5.3 pF winding overlap at each end, which narrows the band and leaves a 3.8 GHz tone 10 dB below the carrier at ss_cold, code 15.
+     - Serious
+     - Open. The model must state the basis of its end capacitances, and every other tone must be at least 30 dB down.
+     - The band and wake rows at ss_cold, where the meter rejects the two-tone waveform. A tone row is open.
+   * - R12
+     - With enable high while vdd comes up, the power-down latch can start released with flops set.
+     - Moderate
+     - Enable must be low while vdd comes up (doc/sequencer.md).
+     - The reset test in Icarus (not built, open).

@@ -233,6 +233,8 @@ def render():
         f"{SPACING:g} um spacing, met5 over met4",
         f"* Capacitance across the primary, equation 14: "
         f"{primary_capacitance(**caps) * 1e15:.1f} fF",
+        f"* Overlap at each end: {OVERLAP_END_SHARE:.3g} of C_ps, the energy of a linear "
+        "voltage profile",
         "* Set cscale near zero to see the windings without capacitance.",
         "",
         "* " + "-" * 78,

@@ -95,11 +95,13 @@ The element values written by the script are listed below. Each half winding has
 | k'(1 + k_h)/2 | each I primary half to each Q primary half | 0.0016 |
 | C_pp | p1 to p2 | 9.6 fF |
 | C_ss | s1 to s2 | 5.7 fF |
-| C_ps/2 | p1 to s1, and p2 to s2 | 2645 fF |
+| C_ps/6 | p1 to s1, and p2 to s2 | 882 fF |
 | C_bp/4 | p1 and p2 to sub | 94 fF |
 | C_bp/2 | pc to sub | 188 fF |
 | C_bs/4 | s1 and s2 to sub | 252 fF |
 | C_bs/2 | sc to sub | 503 fF |
+
+The overlap capacitance is spread along both windings, and the voltage across it falls linearly from each end to the centre taps. A sixth of C_ps at each end stores the same energy as the distributed overlap for any pair of primary and secondary swings, so that is the share the model uses. The plain 2-pi split of a half at each end overstates the overlap threefold. With halves at the ends, the band measured on the schematic at tt was 2.397 to 2.709 GHz, and ss_cold at code 15 carried a second tone near 3.8 GHz 10 dB below the carrier. With sixths it is 2.359 to 2.627 GHz at tt (`signoff sim signoff/enkwad.toml band --corner tt`, schematic), and the second tone at ss_cold, code 15, lies at 3.92 GHz, 16 dB below the carrier (the same bench at ss_cold).
 
 The series resistances follow from r = 2 pi f L / Q at 2.45 GHz, which gives r_p = 19.24 ohm for Q = 8 and r_s = 38.48 ohm for Q = 4. The coupling of the halves, k_h, is an assumption. It sets only the common-mode inductance at the centre tap, L_h(1 - k_h)/2 = 0.63 nH, and none of the differential figures.
 
@@ -115,7 +117,7 @@ The figures below were printed by `ngspice -b benches/blocks/xfmr.sp` (or `make 
 | xfmr_qs | 4 | 4.000 |
 | xfmr_k | 0.8 | 0.800 |
 | xfmr_lp_nh | 10 | 10.00 |
-| xfmr_cp_ff | about 150 | 145.6 |
+| xfmr_cp_ff | about 150 | 153.8 |
 | xfmr_kstray | 0.002 | 0.0020 |
 
-The primary presents 145.6 fF at 2.45 GHz, against 176 fF from equation 14.
+The primary presents 153.8 fF at 2.45 GHz, against 176 fF from equation 14.

@@ -1,0 +1,32 @@
+# Start-up noise
+
+## 1. Design
+
+The oscillator starts from the noise of its own devices, but transient analysis has no device noise. Each tank of the transient benches is therefore driven by a seeded Gaussian current across its nodes, with a new draw every 10 ps and linear interpolation between draws. A draw sigma of in / sqrt(2 * 10 ps) gives the one-sided density in. The I and Q tanks have independent seeds, so the density of one tank holds only the noise of that tank's own devices.
+
+## 2. Method
+
+The density is taken by `make tank-noise`, which runs `ngspice -b benches/blocks/tank_noise.sp` from the repository root on the schematic netlists (build/cells from `make cells`) at tt, 1.8 V and 27 C. The enables are DC levels through sky130_fd_sc_hd__buf_1 cells, with bias_en and core_en high, bias_off low, acquire low and code 8, so the .noise runs at the DC operating point of a core that has just been enabled. The I tail current and the tank levels are printed, and make fails unless they match the design.
+
+A 1 A current across ip and in gives the tank impedance |Z| in an .ac run and is the input of the .noise. The output noise across ip and in at 2.4 GHz is split by generator, and each part is divided by |Z|. The tank's own density counts the gm pair, the transformer windings and the tuning pair on the I secondary. The noise of tank Q reaches ip and in through the tuning coupling and is listed apart, since the Q tank's seeded source already carries it. A lone res_high_po_0p69 in the same deck gives sqrt(4kT/R) in .noise, so the kit's poly resistors are noisy.
+
+## 3. Results
+
+The figures below were printed by `make tank-noise` (schematic, tt) and by a copy of the deck with code 15 and acquire high. The copy was made with `sed -e 's/^\.param code    = 8$/.param code    = 15/' -e 's/^\.param acquire = 0$/.param acquire = 1/' benches/blocks/tank_noise.sp`. Both runs used the transformer model with 0.88 pF from primary to secondary on each side. Each run takes about 5 s of CPU time.
+
+| Figure | Name printed | Code 8, acquire low | Code 15, acquire high |
+|---|---|---|---|
+| Tail current of tank I | op_tail_ma | 1.134 mA | 1.134 mA |
+| Tank common mode | op_tank_cm_v | 1.795 V | 1.795 V |
+| Tank impedance at 2.4 GHz | tank_z_ohm | 144.5 ohm | 118.9 ohm |
+| Own density of tank I | tank_in_pa_rthz | 15.3 pA/rtHz | 21.9 pA/rtHz |
+| Tank Q noise referred to tank I | tank_in_coupled_pa_rthz | 25.7 pA/rtHz | 41.7 pA/rtHz |
+| Bias, buffers and loads | tank_in_rest_pa_rthz | 0.5 pA/rtHz | 0.5 pA/rtHz |
+| All noise referred to tank I | tank_in_total_pa_rthz | 30.0 pA/rtHz | 47.1 pA/rtHz |
+| Share of the tuning-pair gate resistors | poly_share_pct | 15.3 % | 68.2 % |
+| Poly resistor noise over sqrt(4kT/R) | poly_noise_ratio | 1.000 | 1.000 |
+| Draw sigma for 10 ps draws | sigma_ua | 3.42 uA | 4.90 uA |
+
+The own density replaces the earlier estimate of 6 pA/rtHz, which counted only 4kTG with a noise factor of 2. In a scratch copy of the deck swept from 2.2 to 2.8 GHz at code 8 it stayed between 15.0 and 16.1 pA/rtHz, so a white source is a fair model. The total across ip and in would count tank Q's noise twice and is not used for the seeds. The transient benches inject the noise from 5 ns before core_en for 20 ns, so most of it falls within acquire, where the gate resistors of the tuning pairs are in circuit and the higher figure applies.
+
+The seeded sources use the acquire figure, 21.9 pA/rtHz, which scripts/start_noise.py writes into benches/start_noise.spice as a draw sigma of 4.90 uA.

@@ -27,3 +27,19 @@ The d_cosim default output delay of 1 ns made bias_en late (fixed with delay=10p
 ## 7. wrdata time rounding
 
 wrdata's default precision repeated time stamps, which the meter rejects as non-monotonic time. Benches set numdgt to 15.
+
+## 8. Corner rows never ran
+
+Every row held at all four corners stopped before simulating, because the sign-off configuration named the leaf netlists but not their schematic view. The [library] section now names the xschem netlists as the schematic too, and CI runs every corner row.
+
+## 9. Start-up noise set the time step
+
+A trrandom draw every 10 ps for the whole run put a breakpoint every 10 ps, so an 80 ns static start took 81 to 89 s of CPU whatever the maximum step (5, 10 or 20 ps, tt). The noise is now a seeded PWL that runs for 20 ns from 5 ns before core_en and then stops. The same start takes about 35 s.
+
+## 10. Time step and frequency
+
+With the breakpoints gone, the maximum step sets the frequency. Against a 5 ps run at tt, a 10 ps run read 3.2 MHz low at code 0 and 4.7 MHz low at code 15, and a 20 ps run 15.7 and 19.1 MHz low, while the lag moved by at most 0.33 degrees. The error follows the trapezoidal rule's frequency warping, (omega h)^2 / 12. No step above 5 ps meets 0.1 MHz against 5 ps, so every oscillator bench keeps 5 ps. A 2.5 ps run at code 15 read 0.9 MHz above the 5 ps run and 0.12 degrees more lag.
+
+## 11. Second tone with the overlap ends at a sixth
+
+Cutting the transformer's overlap capacitance at each end from a half to a sixth removed the second tone that the meter had rejected at ss_cold, code 15, but a spectrum of the same run still shows a tone at 3.92 GHz only 16 dB below the 2.53 GHz carrier, with mixing products at 1.16, 9.0 and 10.4 GHz. The meter accepts that waveform, because the lag wanders less than its 30 degree limit. A spectrum check (enkwad/spectrum.py) now prints the level of the largest tone that is no harmonic of the carrier with the band figures.

@@ -76,3 +76,43 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - Moderate
      - Enable must be low while vdd comes up (doc/sequencer.md).
      - The reset test in Icarus (not built, open).
+
+2. Review of the first landing
+==============================
+
+The first landing was run on a clean clone and at every corner on the schematic. Its findings are listed below with the change that answers each. Items marked open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Item
+     - Finding
+     - Change
+   * - 0.1
+     - The planted tuning-polarity fault was caught, but its pending row was still listed, so sign-off failed.
+     - The row is removed. The fault stays as a [[fault]] entry on quadrature_typical.
+   * - 0.2
+     - Every row held at all corners stopped before simulating, because the leaf cells had no schematic view in the configuration.
+     - [library] names the xschem netlists as the schematic, and every corner row runs in CI.
+   * - 0.3
+     - signoff/pending and the README gave no figures, and the README's first command failed on a fresh clone.
+     - Met rows are removed from signoff/pending, every unmet row gives its best figure, and `make run` builds what it needs and runs the macro at tt.
+   * - 0.4
+     - A 400 ns macro run took 12 minutes and the steps deck 21, for about 280 CPU-minutes in all.
+     - The sequencer benches end 60 ns after ready, steps and band run one ngspice a code in parallel, and the start-up noise runs only around core_en. The time step stays at 5 ps, the largest that agrees with a 5 ps run (doc/failures.md, entry 10).
+   * - 0.5
+     - Code 0 is above 2.38 GHz at tt and ff_hot.
+     - Open.
+   * - 0.6
+     - The transformer model put half of the overlap at each end, which narrowed the band and left a second tone at ss_cold, code 15.
+     - The model uses a sixth at each end, the energy-equivalent share. The second tone remains, 16 dB down (open).
+   * - 0.7
+     - The meter accepted a pair that was not frequency-locked and an oscillation that stopped in its window.
+     - The meter rejects a steady drift of the Q lag across the window and an oscillation whose crossings or swing do not reach the window's end, with tests for each.
+   * - 0.8
+     - The wake bench ran enable 1 ns before a clock edge only.
+     - The wake bench runs enable 1 ns before and 1 ns after an edge and prints the worse of the two.
+   * - 0.9
+     - The acquisition shunts of tune_pair sit on tank nodes above vdd (R10).
+     - Open.

@@ -43,3 +43,7 @@ With the breakpoints gone, the maximum step sets the frequency. Against a 5 ps r
 ## 11. Second tone with the overlap ends at a sixth
 
 Cutting the transformer's overlap capacitance at each end from a half to a sixth removed the second tone that the meter had rejected at ss_cold, code 15, but a spectrum of the same run still shows a tone at 3.92 GHz only 16 dB below the 2.53 GHz carrier, with mixing products at 1.16, 9.0 and 10.4 GHz. The meter accepts that waveform, because the lag wanders less than its 30 degree limit. A spectrum check (enkwad/spectrum.py) now prints the level of the largest tone that is no harmonic of the carrier with the band figures.
+
+## 12. Band attempt 1, a lower DAC floor
+
+To bring code 0 under 2.29 GHz at tt, the DAC floor was cut from four units (0.8 mA) to 0.3 mA and the step raised from 200 to 212 uA, so that code 15 carries 3.5 mA. Code 15 came out at 2.603 GHz (tt), 2.518 GHz (ss_cold) and 2.680 GHz (ff_hot), but at code 0 the tanks lost their lock at every corner: the lag of Q drifted away from 90 degrees at a growing rate, 6 degrees in the first 8 ns after acquisition and 58 degrees in the last 8 ns at tt (benches/sweep.py band on a scratch copy, schematic). A coupling ratio r of about 0.25 is too weak to hold the quadrature, so the floor stays at four units. The smaller code 15 current also lowered the 3.92 GHz tone at ss_cold to 40 dB below the carrier.

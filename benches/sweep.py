@@ -45,6 +45,7 @@ def set_param(text, name, value):
 
 def write_deck(folder, code, header, netlist, force=0.0, seeds=None, deck=STATIC,
                params=None):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = deck.read_text().replace("$ROOT", str(ROOT))
     for name, value in {"code": code, **(params or {})}.items():

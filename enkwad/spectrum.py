@@ -31,6 +31,10 @@ def _peak(frequencies, power, mask):
     if not 0 < index < len(power) - 1:
         return frequencies[index], power[index]
 
+    # the largest bin of a band can sit on a slope at the band's edge
+    if power[index] < max(power[index - 1], power[index + 1]):
+        return frequencies[index], power[index]
+
     # parabola through the log spectrum, which holds a tone between bins
     left, centre, right = np.log(power[index - 1:index + 2] + 1e-300)
     denominator = left - 2 * centre + right

@@ -36,17 +36,18 @@ xgm_i  ip in taili vss                                  gm_pair
 xgm_q  qp qn tailq vss                                  gm_pair
 xcap_i ip in                                            tank_cap
 xcap_q qp qn                                            tank_cap
-xxfmr  ip in vdd is1 is2 vdd qp qn vdd qs1 qs2 vdd vss  xfmr_pair
+xxfmr  ip in vdd is1 is2 isc qp qn vdd qs1 qs2 qsc vss  xfmr_pair
 
 * ------------------------------------------------------------------------------
 * Tuning pairs
 * ------------------------------------------------------------------------------
 * The I secondary is driven by tank Q straight and the Q secondary by tank I
 * crossed. With the opposite sign on one pair the tanks lock in phase or
-* anti-phase instead of in quadrature.
+* anti-phase instead of in quadrature. The secondary centre taps return to vdd
+* through the pairs' damping resistors.
 
-xtune_i qp qn is1 is2 tunei acquire_b vdd vss           tune_pair
-xtune_q in ip qs1 qs2 tuneq acquire_b vdd vss           tune_pair
+xtune_i qp qn is1 is2 isc tunei acquire_b vdd vss       tune_pair
+xtune_q in ip qs1 qs2 qsc tuneq acquire_b vdd vss       tune_pair
 
 * ------------------------------------------------------------------------------
 * Output buffers

@@ -75,3 +75,12 @@ def test_garbled_time_is_rejected():
     signal[50] = np.nan
     with pytest.raises(MeasureError, match="garbled"):
         tones(time, signal, START, STOP)
+
+
+def test_pure_tone_has_no_spur():
+    # the search band's largest bin lies on the carrier's skirt at the guard edge
+    for frequency in (2.3e9, 2.3587e9, 2.4e9, 2.6421e9):
+        time, signal = waveform((0.6, frequency))
+        result = tones(time, signal, START, STOP)
+        assert np.isfinite(result.spur_dbc)
+        assert result.spur_dbc < -50

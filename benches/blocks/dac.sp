@@ -64,8 +64,8 @@ xdac vdd vss ngate core_en tune0 tune1 tune2 tune3 outi outq tune_dac
 * Pair gates sit at the tank's DC level and the drains see the secondary's resistance
 vmeasi taili outi 0
 vmeasq tailq outq 0
-xpairi vdd vdd spi sni taili vss vdd vss tune_pair
-xpairq vdd vdd spq snq tailq vss vdd vss tune_pair
+xpairi vdd vdd spi sni tapi taili vss vdd vss tune_pair
+xpairq vdd vdd spq snq tapq tailq vss vdd vss tune_pair
 rspi vdd spi 5
 rsni vdd sni 5
 rspq vdd spq 5

@@ -125,16 +125,20 @@ foreach side i q
       let part_sq = part_sq + part * part
     end
   end
-  foreach fet xmsp xmsn
-    let part    = v("onoise.m.xcore.xtune_{$side}.{$fet}.msky130_fd_pr__pfet_01v8")
-    let part_sq = part_sq + part * part
+  let part    = v("onoise.m.xcore.xtune_{$side}.xms.msky130_fd_pr__nfet_01v8")
+  let part_sq = part_sq + part * part
+  foreach tap 0 1 2 3 4
+    foreach section rbody rhead
+      let part    = v("onoise_r.xcore.xtune_{$side}.xrt[{$tap}].x0.{$section}")
+      let part_sq = part_sq + part * part
+    end
   end
   foreach winding rp1 rp2 rs1 rs2
     let part    = v("onoise_r.xcore.xxfmr.{$winding}{$side}")
     let part_sq = part_sq + part * part
   end
   let poly_sq = 0
-  foreach poly xrp xrn
+  foreach poly xrp xrn xrbp xrbn
     foreach section rbody rhead
       let part    = v("onoise_r.xcore.xtune_{$side}.{$poly}.x0.{$section}")
       let poly_sq = poly_sq + part * part

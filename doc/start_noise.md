@@ -18,15 +18,15 @@ The figures below were printed by `make tank-noise` (schematic, tt) and by a cop
 |---|---|---|---|
 | Tail current of tank I | op_tail_ma | 1.134 mA | 1.134 mA |
 | Tank common mode | op_tank_cm_v | 1.795 V | 1.795 V |
-| Tank impedance at 2.4 GHz | tank_z_ohm | 144.5 ohm | 118.9 ohm |
-| Own density of tank I | tank_in_pa_rthz | 15.3 pA/rtHz | 21.9 pA/rtHz |
-| Tank Q noise referred to tank I | tank_in_coupled_pa_rthz | 25.7 pA/rtHz | 41.7 pA/rtHz |
+| Tank impedance at 2.4 GHz | tank_z_ohm | 143.8 ohm | 132.9 ohm |
+| Own density of tank I | tank_in_pa_rthz | 15.3 pA/rtHz | 15.7 pA/rtHz |
+| Tank Q noise referred to tank I | tank_in_coupled_pa_rthz | 26.2 pA/rtHz | 28.6 pA/rtHz |
 | Bias, buffers and loads | tank_in_rest_pa_rthz | 0.5 pA/rtHz | 0.5 pA/rtHz |
-| All noise referred to tank I | tank_in_total_pa_rthz | 30.0 pA/rtHz | 47.1 pA/rtHz |
-| Share of the tuning-pair gate resistors | poly_share_pct | 15.3 % | 68.2 % |
+| All noise referred to tank I | tank_in_total_pa_rthz | 30.4 pA/rtHz | 32.7 pA/rtHz |
+| Share of the tuning-pair gate network resistors | poly_share_pct | 38.1 % | 37.9 % |
 | Poly resistor noise over sqrt(4kT/R) | poly_noise_ratio | 1.000 | 1.000 |
-| Draw sigma for 10 ps draws | sigma_ua | 3.42 uA | 4.90 uA |
+| Draw sigma for 10 ps draws | sigma_ua | 3.42 uA | 3.52 uA |
 
-The own density replaces the earlier estimate of 6 pA/rtHz, which counted only 4kTG with a noise factor of 2. In a scratch copy of the deck swept from 2.2 to 2.8 GHz at code 8 it stayed between 15.0 and 16.1 pA/rtHz, so a white source is a fair model. The total across ip and in would count tank Q's noise twice and is not used for the seeds. The transient benches inject the noise from 5 ns before core_en for 20 ns, so most of it falls within acquire, where the gate resistors of the tuning pairs are in circuit and the higher figure applies.
+The own density replaces the earlier estimate of 6 pA/rtHz, which counted only 4kTG with a noise factor of 2. In a scratch copy of the deck swept from 2.2 to 2.8 GHz at code 8, with the earlier gate network of the tuning pairs, it stayed between 15.0 and 16.1 pA/rtHz, so a white source is a fair model. The total across ip and in would count tank Q's noise twice and is not used for the seeds. The transient benches inject the noise from 5 ns before core_en for 20 ns, so most of it falls within acquire, and the acquire figure applies.
 
-The seeded sources use the acquire figure, 21.9 pA/rtHz, which scripts/start_noise.py writes into benches/start_noise.spice as a draw sigma of 4.90 uA.
+The seeded sources use the acquire figure, 15.7 pA/rtHz, which scripts/start_noise.py writes into benches/start_noise.spice as a draw sigma of 3.51 uA.

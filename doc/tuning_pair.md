@@ -1,0 +1,114 @@
+# Tuning pair
+
+## 1. Design
+
+The tuning pair (cell tune_pair) steers the DAC current through the secondary of its tank's transformer. Its two nfet_01v8 devices (W = 24 um, L = 0.15 um, four fingers) are driven by the other tank, so the secondary current is in quadrature with its own tank. The pair of tank I is driven from tank Q, and the pair of tank Q from tank I crossed.
+
+Each gate is fed from its tank node through a fixed res_high_po_2p85 of L = 1.1 um, about 270 ohm. With the pair's gate capacitance it gives the running lag of about 8 degrees at 2.5 GHz. A cap_mim_m3_1 of 6 x 6 um, about 76 fF, hangs from each gate. During acquisition an nfet_01v8 (W = 12 um, L = 0.15 um) bridges the two capacitors' lower plates. The bridge is a virtual ground for the differential drive, so the capacitors load the gates and the lag rises to about 20 degrees, which makes the mode with Q leading I unstable at the forced code 15. Outside acquisition the switch is open and the capacitors only add the switch's small capacitance to the gates.
+
+The gates sit at vdd and swing above it, as the tank nodes do. No switch is placed on them. The switch and the capacitors' lower plates are held at the level of the pair's tail by two res_high_po_0p35 of L = 20 um, about 21 kohm each, in both states. The lower plates therefore swing within the supply, and the switch turns off at the end of acquisition without a step in their DC level, so none of its junctions is forward-biased. The switch's gate is acquire_b, the buffered copy of acquire, high during acquisition.
+
+The secondary's centre tap returns to vdd through five res_high_po_5p73 of L = 0.5 um in parallel, about 20 ohm. Differential currents do not flow in the tap, so the resistor damps only the secondary's common mode (Section 5). It carries the pair's DC current and drops about 75 mV at code 15.
+
+## 2. Ports
+
+The subcircuit pins are listed below in netlist order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| drive_p, drive_n | input | nodes of the other tank, at vdd with its swing |
+| sp, sn | output | secondary ends, the pair's drains |
+| tap | input | secondary centre tap, returned to vdd through the damping resistor |
+| tail | input | DAC output, the pair's common source |
+| acquire | input | acquire_b, high during acquisition |
+| vdd, vss | supply | vss is also the body of every device |
+
+## 3. Devices
+
+The devices and the reason for each size are listed below. The values are those of the tt models.
+
+| Device | Size | Value | Reason |
+|---|---|---|---|
+| M1, M2 | nfet_01v8, 24 / 0.15 um, four fingers | | switches 4 mA with the 0.7 V tank swing |
+| RP, RN | res_high_po_2p85, L = 1.1 um | 270 ohm | running lag of about 8 degrees with the pair's gate |
+| CP, CN | cap_mim_m3_1, 6 x 6 um | 76 fF | lag of about 20 degrees when bridged |
+| MS | nfet_01v8, 12 / 0.15 um, two fingers | about 400 ohm on | a quarter of the two capacitors' reactance in series at 2.5 GHz |
+| RBP, RBN | res_high_po_0p35, L = 20 um | 21 kohm | hold the lower plates at the tail level |
+| RT[4:0] | res_high_po_5p73, L = 0.5 um, five in parallel | 20 ohm | damp the secondary's common mode |
+
+## 4. Gate lag
+
+The lag is measured by `ngspice -b benches/blocks/tune_lag.sp`, run from the repository root after `make cells`. The bench drives two copies of the pair from ideal tank nodes at vdd, one with acquire low and a swing of 0.5 V peak on each node, the other with acquire high and 0.8 V, the swings of running and of acquisition. The drains sit at vdd and each tail sinks 3.73 mA, the DAC's code 15 current at tt. The lag is the angle of the differential drive over the differential gate voltage at the 2.5 GHz fundamental, taken over ten periods after four. The ss and ff runs use the same deck with the ss section, 1.62 V and -40 C, and with the ff section, 1.98 V and 85 C, changed by sed as for the DAC bench. The previous schematic, with the pfet shunts on the tank nodes, was run in a scratch copy of the deck with the old port list.
+
+The lags from the block bench (schematic) are listed below.
+
+| Corner | Running, previous | Running | Acquisition, previous | Acquisition |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 10.1 deg | 8.2 deg | 19.7 deg | 18.9 deg |
+| ss, 1.62 V, -40 C | 11.5 deg | 8.1 deg | 18.9 deg | 18.4 deg |
+| ff, 1.98 V, 85 C | 9.3 deg | 8.3 deg | 20.5 deg | 19.4 deg |
+
+The bench also prints the range of one lower plate while running, 0.41 to 1.32 V at tt, 0.20 to 1.10 V at ss and 0.63 to 1.55 V at ff.
+
+The lag was also taken in the macro, from scratch copies of the code 15 band runs (schematic) with the gate, tank and plate nodes saved. The acquisition window is 27 to 39 ns and the running window 55 to 80 ns. The lags in the macro are listed below, with the extremes over the whole run after core_en.
+
+| Corner | Acquisition | Running | Lower plates | Across a lag capacitor |
+|---|---|---|---|---|
+| tt | 22.3 deg | 9.5 deg | -0.07 to 1.43 V | at most 1.42 V |
+| ss_cold | 25.2 deg | 10.4 deg | -0.01 to 1.24 V | at most 1.35 V |
+| ff_hot | 19.2 deg | 8.5 deg | 0.18 to 1.73 V | at most 1.45 V |
+
+The lowest plate voltages last about 60 ps at the end of acquisition, too little to forward-bias a junction. The previous schematic gave 24.2 and 13.0 degrees in the same ss_cold run.
+
+## 5. Second tone
+
+### 5.1 Cause
+
+The first landing's tanks carried a second tone near 3.9 GHz at ss_cold, code 15, 17 dB below the carrier, with tones at 1.16, 6.2 and 9.0 GHz beside it. A scratch copy of that band run (schematic) with the tank, secondary, gate and tail nodes saved showed a common-mode oscillation at 6.44 GHz. Its size in that run is listed below against the carrier's.
+
+| Node | 2.52 GHz, differential | 6.44 GHz, common mode |
+|---|---|---|
+| Primary I | 762 mV | 156 mV |
+| Secondary I | 732 mV | 147 mV |
+| Tuning-pair gates I | 714 mV | 149 mV |
+| Tail of gm pair I | | 142 mV |
+| Tail of tuning pair I | | 67 mV |
+
+The differential tones are this oscillation mixed with the carrier in the switching pairs. The tone at 3.92 GHz is 6.44 less 2.52 GHz, the tone at 9.0 GHz is their sum, and 1.16 GHz is twice the carrier less 3.92 GHz. The common mode is not seen by the outputs, so the 3.92 GHz product was the largest tone there. At the outputs it grew only after acquisition ended, from about 20 mV at 40 ns to its final 85 mV at 55 ns.
+
+The same run had zero-volt sources in series with every pair and winding. The power at 6.44 GHz, taken from each port's voltage and current, showed that each tuning pair delivered 92 uW into its secondary, while each gm pair absorbed 7 uW and each gate network 13 uW. The tuning pair's common-mode drain current is the current that charges the capacitance of its tail, the DAC output, through the gates' common-mode drive from the other tank. With the primary coupled to the secondary in common mode by the windings and the overlap capacitance, this closes a loop through both tanks. The passive common-mode resonance of one transformer with the pairs' device loads at the ss_cold DC levels lies at 7.0 GHz with a Q of 6.6 (scratch .ac bench, schematic devices).
+
+### 5.2 Fix
+
+The centre tap is the only path that carries the common mode and not the differential current, so the damping resistor sits there. With the earlier gate network of Section 6, a tap resistor of 10 ohm put the tone 81 dB down at ss_cold, code 15, and 5 ohm left it 46 dB down. The 20 ohm of the cell damps the oscillation within a few nanoseconds of the end of acquisition at every corner. With the tap tied straight to vdd the present gate network still oscillates, with the tone 16.5 dB down at tt and 12.6 dB down at ss_cold, code 15. A resistor in the primary's tap works as well, but it lowers the DC level of the gates and of the DAC output, whose headroom at ss_cold is about 8 mV.
+
+### 5.3 Band and tone
+
+The band runs are `python3 benches/sweep.py band --header HEADER --netlist CELLS --jobs 2`, one per corner, with the corner's kit header (models, temperature and supply) and a netlist that includes every build/cells/*.spice. The previous figures come from the same command on the schematic before this change. The tone figure is spur_code0_db and spur_code15_db, the dB by which the largest tone that is no harmonic of the carrier lies below it, the worse of I and Q. About 71 dB is the floor of the 25 ns window. The figures (schematic) are listed below.
+
+| Corner | Code 0, previous | Code 0 | Code 15, previous | Code 15 | Tone at code 0 | Tone at code 15, previous | Tone at code 15 |
+|---|---|---|---|---|---|---|---|
+| tt | 2.359 GHz | 2.376 GHz | 2.627 GHz | 2.658 GHz | 71.2 dB | 30.8 dB | 75.4 dB |
+| ss_cold | 2.287 GHz | 2.301 GHz | 2.535 GHz | 2.571 GHz | 71.6 dB | 17.2 dB | 75.0 dB |
+| ss_hot | 2.284 GHz | 2.299 GHz | 2.509 GHz | 2.534 GHz | 71.4 dB | 72.9 dB | 72.0 dB |
+| ff_hot | 2.430 GHz | 2.450 GHz | 2.706 GHz | 2.742 GHz | 72.9 dB | 75.8 dB | 75.4 dB |
+
+The ratio of code 15 to code 0 at tt rises from 1.114 to 1.118, since the running lag is smaller. The smallest buffer amplitude, vout_min_mv, is 657 mV at tt and 506 mV at ss_cold, against 662 and 510 mV before.
+
+A wake-up forced into Q leading I by `python3 benches/sweep.py mode --force 1.5e-3 --codes C --jobs 1` ends with Q lagging I at codes 0 and 15 at all four corners (wrong_mode_starts = 0). In each run the tanks hold Q about 89.6 degrees ahead of I at the end of the forcing, 20 to 25 ns.
+
+## 6. Alternatives
+
+The attempts below were run at code 15 with the band bench (schematic) before the cause was found.
+
+| Change | Tone at tt | Tone at ss_cold | Result |
+|---|---|---|---|
+| Fixed 350 ohm with the switched capacitor, no tap resistor | 19.8 dB | 14.1 dB | worse than the previous schematic |
+| Fixed 200 ohm, running lag of 6 degrees | 10.6 dB | 9.1 dB | worse, lag at the gates damps the loop |
+| 1.7 kohm across the secondary | 9.7 dB | | worse |
+| 350 ohm and 100 fF in series across the secondary | 11.6 dB | | worse |
+| 100 fF across the secondary | 46.5 dB | | code 15 fell to 2.40 GHz at tt |
+| 45 fF across the secondary | 37.6 dB | 17.8 dB | not enough |
+| 200 fF or 450 fF from the tuning tail to vss | 15.6 dB | 12.5 to 14.0 dB | worse, more tail capacitance |
+
+A switch from each lower plate to vss, with the plates held at the tail level while running, gave the same lags. At the end of acquisition it left the plates at vss with the gate swing on them, and they fell to about -0.6 V for half a nanosecond while they charged, so the switch across the plates replaced it.

@@ -93,7 +93,7 @@ def spur_down_db(folder):
     return min(-tones(time, signal, *STATIC_WINDOW).spur_dbc for signal in (i, q))
 
 
-def report(kind, results):
+def report(kind, results, codes):
     for code, result in results.items():
         emit(f"f_code{code}_ghz", result.frequency * 1e-9, 5)
         emit(f"lag_code{code}_deg", result.q_lag_deg, 2)
@@ -108,7 +108,7 @@ def report(kind, results):
             code = int(np.flatnonzero(steps_mhz <= 0)[0])
             print(f"sweep.py: frequency falls from code {code} to {code + 1}", file=sys.stderr)
         emit("max_step_mhz", float(np.max(np.abs(steps_mhz))), 2)
-    if kind == "mode":
+    if kind == "mode" and len(results) == codes:
         wrong = sum(1 for result in results.values() if result.q_lag_deg < 0)
         emit("wrong_mode_starts", wrong, 0)
 
@@ -214,7 +214,7 @@ def main(argv=None):
                 spurs[code] = spur_down_db(folders[code])
             except (MeasureError, OSError, ValueError) as error:
                 print(f"sweep.py band: code {code}: {error}", file=sys.stderr)
-    report(args.kind, results)
+    report(args.kind, results, len(codes))
     for code, spur in spurs.items():
         emit(f"spur_code{code}_db", spur, 1)
     if args.kind == "band" and len(spurs) == len(codes):

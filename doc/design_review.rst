@@ -55,7 +55,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - With hard-limited pairs the Q-leading mode is stable where m sin(theta) < 1/3, so codes 0 to 3 keep a wrong start.
      - Serious
      - During acquisition the DAC is forced to code 15 and the gate lag is switched in, so m sin(theta) is about 0.9.
-     - make mode-test (forced Q-leading start at codes 0, 8 and 15, tt) and make mode-seeds. The same test at every corner is open.
+     - make mode-test (forced Q-leading start at codes 0, 8 and 15, tt), make mode-seeds, and forced_mode in signoff/enkwad_checks.toml at codes 0 and 15 at every corner.
    * - R9
      - A delay-and-gate enable filter passes a pulse just above its threshold as one too short to reset the flops.
      - Serious
@@ -64,13 +64,13 @@ The plan was read before design work by reviewers who had no part in it, in thre
    * - R10
      - The acquisition shunt pfets of tune_pair sit on tank nodes that swing above vdd, beyond the kit's device ratings, with forward-biased source junctions.
      - Serious
-     - Open. The switched lag must move to nodes within the supply.
-     - A device-voltage check of the wake and macro benches at the fast and slow corners (not built, open).
+     - The lag capacitors of tune_pair hang from the gates, and the acquisition switch bridges their lower plates, which are held at the tail level and stay within the supply (doc/tuning_pair.md).
+     - benches/blocks/tune_lag.sp shows the running and acquisition lags at three corners. A device-voltage check of the wake and macro benches at the fast and slow corners is not built (open).
    * - R11
      - The transformer model puts half of the 5.3 pF winding overlap at each end, which narrows the band and leaves a 3.8 GHz tone 10 dB below the carrier at ss_cold, code 15.
      - Serious
-     - Open. The model must state the basis of its end capacitances, and every other tone must be at least 30 dB down.
-     - The band and wake rows at ss_cold, where the meter rejects the two-tone waveform. A tone row is open.
+     - The model puts a sixth of the overlap at each end, the energy-equivalent share. The remaining tone came from a common-mode oscillation of the secondaries near 6.4 GHz, which a 20 ohm resistor in each secondary centre tap damps (doc/tuning_pair.md).
+     - single_tone in signoff/enkwad_checks.toml holds every other tone 30 dB below the carrier at codes 0 and 15 at every corner.
    * - R12
      - With enable high while vdd comes up, the power-down latch can start released with flops set.
      - Moderate
@@ -106,7 +106,7 @@ The first landing was run on a clean clone and at every corner on the schematic.
      - Open.
    * - 0.6
      - The transformer model put half of the overlap at each end, which narrowed the band and left a second tone at ss_cold, code 15.
-     - The model uses a sixth at each end, the energy-equivalent share. The second tone remains, 16 dB down (open).
+     - The model uses a sixth at each end, the energy-equivalent share. The tone that remained, 16 dB down, is removed by damping the secondaries' common mode, and single_tone holds it at every corner.
    * - 0.7
      - The meter accepted a pair that was not frequency-locked and an oscillation that stopped in its window.
      - The meter rejects a steady drift of the Q lag across the window and an oscillation whose crossings or swing do not reach the window's end, with tests for each.
@@ -115,4 +115,4 @@ The first landing was run on a clean clone and at every corner on the schematic.
      - The wake bench runs enable 1 ns before and 1 ns after an edge and prints the worse of the two.
    * - 0.9
      - The acquisition shunts of tune_pair sit on tank nodes above vdd (R10).
-     - Open.
+     - The switched part of the lag is on the lower plates of the lag capacitors, within the supply. The report of peak device voltages at ff_hot and ss_cold is open.

@@ -47,3 +47,19 @@ Cutting the transformer's overlap capacitance at each end from a half to a sixth
 ## 12. Band attempt 1, a lower DAC floor
 
 To bring code 0 under 2.29 GHz at tt, the DAC floor was cut from four units (0.8 mA) to 0.3 mA and the step raised from 200 to 212 uA, so that code 15 carries 3.5 mA. Code 15 came out at 2.603 GHz (tt), 2.518 GHz (ss_cold) and 2.680 GHz (ff_hot), but at code 0 the tanks lost their lock at every corner: the lag of Q drifted away from 90 degrees at a growing rate, 6 degrees in the first 8 ns after acquisition and 58 degrees in the last 8 ns at tt (benches/sweep.py band on a scratch copy, schematic). A coupling ratio r of about 0.25 is too weak to hold the quadrature, so the floor stays at four units. The smaller code 15 current also lowered the 3.92 GHz tone at ss_cold to 40 dB below the carrier.
+
+## 13. Acquisition shunts above vdd
+
+The pfet shunts of tune_pair had their source on tank nodes that swing above vdd, with the n-well at vdd, so their gate-source voltage exceeded the kit's ratings and their source junctions conducted on every peak. The lag capacitors now hang from the gates, and the acquisition switch is an nfet that bridges their lower plates, which are held at the tail level. Moving the switch from each lower plate to vss instead gave the same lags, but the plates fell to about -0.6 V for half a nanosecond at the end of acquisition, so the bridge was kept (doc/tuning_pair.md).
+
+## 14. Common-mode oscillation of the secondaries
+
+The 3.92 GHz tone of entry 11 was a mixing product. Both tanks' secondaries oscillated in common mode at 6.44 GHz, driven by the tuning pairs through their tail capacitance, and the pairs mixed it with the carrier. Six gate and secondary networks were tried first (series resistors, shunts across the secondary, tail capacitors) and left the tone 9 to 20 dB down, or cost the band. A 20 ohm resistor in each secondary centre tap, the one path that carries the common mode and not the differential current, puts every other tone at least 71 dB below the carrier at the four corners, codes 0 and 15 (benches/sweep.py band, schematic).
+
+## 15. Band attempt 2, a smaller running lag
+
+With the gate resistors cut from 270 to about 100 ohm and the lag capacitors and switch scaled to keep the acquisition lag, the tt band moved from 2.376 to 2.658 GHz (ratio 1.119) to 2.364 to 2.654 GHz (ratio 1.123), against the 1.137 that the corners need (benches/sweep.py band on a scratch copy, schematic). The running lag is therefore not what narrows the band, and the change was not kept.
+
+## 16. Band attempt 3, wider tuning pairs
+
+With the tuning pairs widened from 24 to 40 um, so that they switch more fully at code 15, the tt band was 2.358 to 2.642 GHz (ratio 1.120) and the amplitude fell (same bench, scratch copy). The frequency step falls from 22.1 MHz at code 0 to 13.1 MHz at code 15 in the kept design, so a binary DAC that reaches 2.62 GHz at code 15 would need steps over 27 MHz at code 0. code0_frequency stays open, at 2.450 GHz at ff_hot.

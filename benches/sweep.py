@@ -43,6 +43,12 @@ def set_param(text, name, value):
     return pattern.sub(f".param {name} = {value}", text)
 
 
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise ValueError(f"the deck needs exactly one '{old}'")
+    return text.replace(old, new)
+
+
 def write_deck(folder, code, header, netlist, force=0.0, seeds=None, deck=STATIC,
                params=None):
     folder = folder.resolve()
@@ -52,20 +58,20 @@ def write_deck(folder, code, header, netlist, force=0.0, seeds=None, deck=STATIC
         text = set_param(text, name, value)
     if seeds is not None:
         (folder / "start_noise.spice").write_text(start_noise.subcircuit(seeds))
-        text = text.replace(str(ROOT / "benches" / "start_noise.spice"),
+        text = replace_once(text, str(ROOT / "benches" / "start_noise.spice"),
                             str(folder / "start_noise.spice"))
+    if force:
+        text = replace_once(text, "code={code}", f"code={{code}} force={force}")
     title, rest = text.split("\n", 1)
     lines = [title,
              f".include {header}",
              f".include {netlist}",
              rest]
-    if force:
-        lines[-1] = lines[-1].replace("code={code}", f"code={{code}} force={force}")
     (folder / "run.sp").write_text("\n".join(lines))
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def simulate(folder):
+def simulate(folder, output="static.txt"):
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
@@ -74,7 +80,7 @@ def simulate(folder):
     (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     failed = process.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M)
-    return not failed and any(folder.glob("*.txt"))
+    return not failed and (folder / output).exists()
 
 
 # ------------------------------------------------------------------------------
@@ -143,7 +149,8 @@ def wake(args, seeds):
                    params={"t_enable": ENABLE_PHASES[phase]})
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        ran = dict(zip(folders, pool.map(simulate, folders.values())))
+        ran = dict(zip(folders, pool.map(simulate, folders.values(),
+                                         ["wake.txt"] * len(folders))))
 
     figures, failed = [], False
     for phase, folder in folders.items():

@@ -2,20 +2,18 @@
 # test_start_noise.py  seeded start-up noise and its generated netlist
 # ==============================================================================
 
-import importlib.util
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT   = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "start_noise.py"
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 
-spec = importlib.util.spec_from_file_location("start_noise", SCRIPT)
-start_noise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(start_noise)
+import start_noise  # noqa: E402
 
 
 def test_sigma_gives_density():

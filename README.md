@@ -10,7 +10,7 @@ Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler 
 
 ## 1. Results
 
-The table below gives every row of the specification and the project's own rows (signoff/enkwad_checks.toml) with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the schematic netlists of the leaf cells with estimated wire loads, measured by the `signoff run` of .ci/run on a clean clone at commit f165793 (build/signoff/enkwad and build/signoff/enkwad_checks). No leaf is drawn yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows (signoff/enkwad_checks.toml) with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the schematic netlists of the leaf cells with estimated wire loads, measured by the `signoff run` of .ci/run on a clean clone at commit 2bb5002 (build/signoff/enkwad and build/signoff/enkwad_checks). No leaf is drawn yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -50,20 +50,20 @@ The sign-off tool `signoff` is needed, as are ngspice, xschem, Icarus Verilog an
 
 ## 3. Runtime
 
-The `.ci/run` above took 1005 s of wall time on this machine's 8 cores, within the 30 minute budget. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under a full load of eight, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
+The `.ci/run` above took 1141 s of wall time on this machine's 8 cores, within the 30 minute budget, while a `make mode-seeds` of three ngspice runs shared the machine. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under that load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|
-| macro | 4 | 678 | 175 | wall |
-| band | 8 | 434 | 56 | CPU |
-| steps | 16 | 715 | 50 | CPU |
-| quad | 60 | 3040 | 73 | wall |
-| wake | 16 | 1906 | 124 | CPU |
-| pdown | 1 | 6 | 6 | wall |
-| tone (own) | 8 | 452 | 62 | CPU |
-| forced (own) | 8 | 437 | 58 | CPU |
+| macro | 4 | 628 | 163 | wall |
+| band | 8 | 380 | 49 | CPU |
+| steps | 16 | 746 | 53 | CPU |
+| quad | 60 | 3596 | 85 | wall |
+| wake | 16 | 2199 | 146 | CPU |
+| pdown | 1 | 7 | 7 | wall |
+| tone (own) | 8 | 436 | 57 | CPU |
+| forced (own) | 8 | 418 | 56 | CPU |
 
-The planted tuning-polarity fault reruns the macro at tt (98 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
+The planted tuning-polarity fault reruns the macro at tt (109 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
 
 ## 4. Documents
 

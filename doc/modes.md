@@ -22,7 +22,7 @@ The forced start adds the force_mode drive of benches/fixture.spice. Its amplitu
 
 ## 3. Choice of the drive
 
-The drive is only a test if it really puts the tanks in the wrong mode. It was checked in scratch control runs, in which a copy of the fixture holds acquire low and applies the code when core_en rises. The macro then starts without mode selection, and the wrong mode, once established, must survive the end of the drive. The control runs are given below (schematic, tt, seeds 1 and 2, meter window at the end of each run).
+The drive is only a test if it really puts the tanks in the wrong mode. It was chosen with the earlier gate network of the tuning pairs, whose pfet shunts sat on the tank nodes, before the network of doc/tuning_pair.md, and the control runs and trials of this section were not repeated with the present one. It was checked in scratch control runs, in which a copy of the fixture holds acquire low and applies the code when core_en rises. The macro then starts without mode selection, and the wrong mode, once established, must survive the end of the drive. The control runs are given below (schematic, tt, seeds 1 and 2, meter window at the end of each run).
 
 | Code | Drive | Length | Window | Lag (deg) | Frequency (GHz) | Swing I / Q (mV peak) |
 |---|---|---|---|---|---|---|
@@ -64,17 +64,17 @@ mode-test prints the frequency and lag of each code and wrong_mode_starts. It fa
 
 ## 5. Results
 
-All figures in this section come from the schematic netlist (build/cells, from `make cells`) at tt, 1.8 V and 27 C, with netlist/xfmr.spice at 0.88 pF from each primary end to its secondary.
+All figures in this section come from the schematic netlist (build/cells, from `make cells`) at tt, 1.8 V and 27 C, with netlist/xfmr.spice at 0.88 pF from each primary end to its secondary, the tuning-pair network of doc/tuning_pair.md and start-up noise of 15.7 pA/rtHz.
 
 The forced start of `make mode-test` settled in the intended mode at every code, as the table below shows.
 
 | Code | Lag (deg) | Frequency (GHz) |
 |---|---|---|
-| 0 | 91.16 | 2.35923 |
-| 8 | 90.37 | 2.51929 |
-| 15 | 90.28 | 2.62725 |
+| 0 | 91.17 | 2.37648 |
+| 8 | 90.37 | 2.54541 |
+| 15 | 90.27 | 2.65804 |
 
-The run printed wrong_mode_starts = 0 and passed. The three codes run the same waveform until acquire ends, and the trace of code 0 shows the tanks locked at 2.0 GHz with Q leading I by 89.6 degrees up to 25 ns, the intended mode from about 29 ns, and a steady 2.543 GHz with Q lagging I by 90.3 degrees from 32 ns to the end of acquire.
+The run printed wrong_mode_starts = 0 and passed. The same forced start at codes 0 and 15 is the forced_mode row of signoff/enkwad_checks.toml, which CI runs at all four corners.
 
 The 60 starts from noise of `make mode-seeds` are summarized below.
 
@@ -99,4 +99,4 @@ The run times are given in the following table. The CPU time is that of one ngsp
 
 ## 6. Not covered
 
-Only the typical corner was run, on the schematic view. The ss and ff corners, the hot and cold temperatures, supply variation, mismatch and the extracted layout were not run, nor was the wake-up through the sequencer (seq_macro). The drive trials and the margin of Section 3 rest on code 0 alone. The wrong mode was not forced in any other shape, such as a drive of one tank or an in-phase start.
+The make targets run the typical corner only, on the schematic view. The forced start at codes 0 and 15 also runs at the four corners of the specification in CI (forced_mode). Supply and temperature crossings outside those corners, mismatch and the extracted layout were not run, nor was a forced wake-up through the sequencer (seq_macro). The drive trials and the margin of Section 3 rest on code 0 alone. The wrong mode was not forced in any other shape, such as a drive of one tank or an in-phase start.

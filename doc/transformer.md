@@ -101,7 +101,7 @@ The element values written by the script are listed below. Each half winding has
 | C_bs/4 | s1 and s2 to sub | 252 fF |
 | C_bs/2 | sc to sub | 503 fF |
 
-The overlap capacitance is spread along both windings, and the voltage across it falls linearly from each end to the centre taps. A sixth of C_ps at each end stores the same energy as the distributed overlap for any pair of primary and secondary swings, so that is the share the model uses. The plain 2-pi split of a half at each end overstates the overlap threefold. With halves at the ends, the band measured on the schematic at tt was 2.397 to 2.709 GHz, and ss_cold at code 15 carried a second tone near 3.8 GHz 10 dB below the carrier. With sixths it is 2.359 to 2.627 GHz at tt (`signoff sim signoff/enkwad.toml band --corner tt`, schematic), and the second tone at ss_cold, code 15, lies at 3.92 GHz, 16 dB below the carrier (the same bench at ss_cold).
+The overlap capacitance is spread along both windings, and the voltage across it falls linearly from each end to the centre taps. A sixth of C_ps at each end stores the same energy as the distributed overlap for any pair of primary and secondary swings, so that is the share the model uses. The plain 2-pi split of a half at each end overstates the overlap threefold. With halves at the ends, the band measured on the schematic at tt was 2.397 to 2.709 GHz, and ss_cold at code 15 carried a second tone near 3.8 GHz 10 dB below the carrier. With sixths, and the tuning pairs of that time, it was 2.359 to 2.627 GHz at tt (`signoff sim signoff/enkwad.toml band --corner tt`, schematic), and a tone at 3.92 GHz remained at ss_cold, code 15, 16 dB below the carrier (the same bench at ss_cold). That tone came from the secondaries' common mode and is damped in the tuning pairs (doc/tuning_pair.md).
 
 The series resistances follow from r = 2 pi f L / Q at 2.45 GHz, which gives r_p = 19.24 ohm for Q = 8 and r_s = 38.48 ohm for Q = 4. The coupling of the halves, k_h, is an assumption. It sets only the common-mode inductance at the centre tap, L_h(1 - k_h)/2 = 0.63 nH, and none of the differential figures.
 

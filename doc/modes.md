@@ -83,19 +83,19 @@ The 60 starts from noise of `make mode-seeds` are summarized below.
 | Starts | 60 |
 | Wrong-mode starts | 0 |
 | Unmeasured starts | 0 |
-| Lag at code 0, over the seeds | 91.16 to 91.17 deg |
+| Lag at code 0, over the seeds | 91.17 to 91.20 deg |
 | Lag at code 8, over the seeds | 90.37 deg |
-| Lag at code 15, over the seeds | 90.27 to 90.28 deg |
-| Frequency at code 0, 8 and 15 | 2.35923, 2.51929 and 2.62723 to 2.62726 GHz |
+| Lag at code 15, over the seeds | 90.27 deg |
+| Frequency at code 0, 8 and 15 | 2.37647 to 2.37648, 2.54541 and 2.65804 GHz |
 
 No run failed to simulate or to be measured.
 
-The run times are given in the following table. The CPU time is that of one ngspice run, as sweep.py records it in each code folder.
+The run times are given in the following table. The CPU time is that of one ngspice run, as sweep.py records it in each code folder. The mode-seeds run shared the machine with a CI run for most of its time.
 
 | Run | Wall time | ngspice runs | CPU time a run |
 |---|---|---|---|
-| make mode-test | 55 s | 3 | 50.5 to 54.6 s |
-| make mode-seeds | 1134 s | 60 | 47.3 to 72.6 s, 3275 s in all |
+| make mode-test | not recorded | 3 | 52.9 to 57.2 s |
+| make mode-seeds | about 1920 s | 60 | 44.7 to 68.9 s, 3098 s in all |
 
 ## 6. Not covered
 

@@ -34,11 +34,11 @@ Every row held at all four corners stopped before simulating, because the sign-o
 
 ## 9. Start-up noise set the time step
 
-A trrandom draw every 10 ps for the whole run put a breakpoint every 10 ps, so an 80 ns static start took 81 to 89 s of CPU whatever the maximum step (5, 10 or 20 ps, tt). The noise is now a seeded PWL that runs for 20 ns from 5 ns before core_en and then stops. The same start takes about 35 s.
+A trrandom draw every 10 ps for the whole run put a breakpoint every 10 ps, so an 80 ns static start took 81 to 89 s of CPU whatever the maximum step (5, 10 or 20 ps, tt, scratch runs of the quad deck on the schematic). The noise is now a seeded PWL that runs for 20 ns from 5 ns before core_en and then stops. The same start takes about 35 s.
 
 ## 10. Time step and frequency
 
-With the breakpoints gone, the maximum step sets the frequency. Against a 5 ps run at tt, a 10 ps run read 3.2 MHz low at code 0 and 4.7 MHz low at code 15, and a 20 ps run 15.7 and 19.1 MHz low, while the lag moved by at most 0.33 degrees. The error follows the trapezoidal rule's frequency warping, (omega h)^2 / 12. No step above 5 ps meets 0.1 MHz against 5 ps, so every oscillator bench keeps 5 ps. A 2.5 ps run at code 15 read 0.9 MHz above the 5 ps run and 0.12 degrees more lag.
+With the breakpoints gone, the maximum step sets the frequency. Against a 5 ps run at tt (benches/static.sp through benches/sweep.py band, schematic), a 10 ps run read 3.2 MHz low at code 0 and 4.7 MHz low at code 15, and a 20 ps run 15.7 and 19.1 MHz low, while the lag moved by at most 0.33 degrees. The error follows the trapezoidal rule's frequency warping, (omega h)^2 / 12. No step above 5 ps meets 0.1 MHz against 5 ps, so every oscillator bench keeps 5 ps. A 2.5 ps run at code 15 read 0.9 MHz above the 5 ps run and 0.12 degrees more lag.
 
 ## 11. Second tone with the overlap ends at a sixth
 

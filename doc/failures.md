@@ -10,7 +10,7 @@ With ideal tails at tt, 1.2 mA a tank, 0.8 to 4 mA of tuning current, a series g
 
 ## 3. Wrong mode stable at low tuning current (second review, case 2)
 
-A 20 ns Q-leading injection at 2.1 GHz stayed in the wrong mode at 0.8 mA for every gate resistance, and at 4 mA with 1 ohm. It died out at 4 mA with 400 or 800 ohm. The fix is the acquire phase: for one clock after core_en the sequencer forces code 15 and the tuning pairs' pfet shunts open, then restores the code two cycles before ready.
+A 20 ns Q-leading injection at 2.1 GHz stayed in the wrong mode at 0.8 mA for every gate resistance, and at 4 mA with 1 ohm. It died out at 4 mA with 400 or 800 ohm. The fix is the acquire phase: for one clock after core_en the sequencer forces code 15 and the tuning pairs' pfet shunts open, then restores the code two cycles before ready. The pfet shunts were later replaced by a switched lag capacitor (entry 13).
 
 ## 4. Start-up noise stalled the time step
 

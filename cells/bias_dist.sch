@@ -73,12 +73,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 20 0 0 {name=MN W=16 L=0.5 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {master unit, the common 16/0.5 device at 200 uA} 180 20 0 0 0.2 0.2 {}
+T {master unit, the common 16/0.5 device and 2.85 um resistor at 200 uA} 180 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 -10 0 1 {name=l31 lab=ngate}
 C {lab_pin.sym} 120 20 0 0 {name=l32 lab=ngate}
 C {lab_pin.sym} 160 50 0 1 {name=l33 lab=sm}
 C {lab_pin.sym} 160 20 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 160 110 0 0 {name=RN L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 160 110 0 0 {name=RN L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 160 80 0 1 {name=l35 lab=sm}
 C {lab_pin.sym} 160 140 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 140 110 0 0 {name=l37 lab=vss}

@@ -6,15 +6,16 @@ S {}
 E {}
 T {tune_dac  4-bit tuning current DAC, I and Q outputs} -400 -620 0 0 0.3 0.3 {}
 T {Each output carries four floor units while core_en is high, plus 1, 2,
-4 and 8 units for tune0 to tune3, so 0.8 mA to 3.8 mA in 0.2 mA steps.
-The units are the degenerated 16/0.5 device of the tail mirrors on the
-same gate line ngate, so the noise of the reference cancels in the ratio
-of tuning to core current. Every unit has its own switch of one size, so
+4 and 8 code units for tune0 to tune3, so 0.8 mA to 4.18 mA in 0.225 mA
+steps. The floor units are the degenerated 16/0.5 device of the tail
+mirrors and the code units the same device scaled by 1.125 in width and
+conductance, all on the same gate line ngate, so the noise of the
+reference cancels in the ratio of tuning to core current. Every unit has its own switch of one size, so
 all units see the same drop and the binary weights hold. An unselected
 unit is dumped to vdd, which keeps the supply current independent of the
 code. core_en is merged into the switch gates rather than added as a
 series switch, because at 1.62 V and -40 C the tuning pair leaves its
-tail only about 0.52 V at 3.8 mA, which the unit needs almost entirely.} -400 -580 0 0 0.2 0.2 {}
+tail only about 0.5 V at code 15, which the unit needs almost entirely.} -400 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 0 0 0 {name=MFI[3:0] W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -23,7 +24,7 @@ C {lab_pin.sym} -40 -30 0 1 {name=l1 lab=dfi[3:0]}
 C {lab_pin.sym} -80 0 0 0 {name=l2 lab=ngate}
 C {lab_pin.sym} -40 30 0 1 {name=l3 lab=sfi[3:0]}
 C {lab_pin.sym} -40 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -40 100 0 0 {name=RFI[3:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -40 100 0 0 {name=RFI[3:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -40 70 0 1 {name=l5 lab=sfi[3:0]}
 C {lab_pin.sym} -40 130 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -60 100 0 0 {name=l7 lab=vss}
@@ -35,7 +36,7 @@ C {lab_pin.sym} -40 -190 0 1 {name=l8 lab=outi}
 C {lab_pin.sym} -80 -160 0 0 {name=l9 lab=core_en}
 C {lab_pin.sym} -40 -130 0 1 {name=l10 lab=dfi[3:0]}
 C {lab_pin.sym} -40 -160 0 1 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MUI[14:0] W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MUI[14:0] W=18 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 260 -30 0 1 {name=l12 lab=di[14:0]}
 C {lab_pin.sym} 220 0 0 0 {name=l13 lab=ngate}
 C {lab_pin.sym} 260 30 0 1 {name=l14 lab=sui[14:0]}
 C {lab_pin.sym} 260 0 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 260 100 0 0 {name=RUI[14:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 100 0 0 {name=RUI[14:0] L=5.78 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 70 0 1 {name=l16 lab=sui[14:0]}
 C {lab_pin.sym} 260 130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 240 100 0 0 {name=l18 lab=vss}
@@ -65,8 +66,8 @@ C {lab_pin.sym} 420 -130 0 1 {name=l25 lab=di[14:0]}
 C {lab_pin.sym} 420 -160 0 1 {name=l26 lab=vss}
 T {floor units, 4 x 200 uA for the 0.8 mA floor} -260 40 0 0 0.2 0.2 {}
 T {floor switches, as the output switches} -240 -230 0 0 0.2 0.2 {}
-T {unit 16/0.5: the tail mirror device} 100 40 0 0 0.2 0.2 {}
-T {degeneration, about 0.18 V at 200 uA} 100 140 0 0 0.2 0.2 {}
+T {code unit 18/0.5: 1.125 tail units, sets the top of the band} 100 40 0 0 0.2 0.2 {}
+T {degeneration 0.8 kohm, the tail unit's 0.9 kohm times 16/18, 2.85 um wide so the heads match} 100 140 0 0 0.2 0.2 {}
 T {output switch 10/0.15: about 35 mV at 200 uA, 1.62 V} 60 -250 0 0 0.2 0.2 {}
 T {dump switch 4/0.15: drain at vdd,
 the unit stays saturated at any size} 360 -250 0 0 0.2 0.2 {}
@@ -78,7 +79,7 @@ C {lab_pin.sym} 760 -30 0 1 {name=l27 lab=dfq[3:0]}
 C {lab_pin.sym} 720 0 0 0 {name=l28 lab=ngate}
 C {lab_pin.sym} 760 30 0 1 {name=l29 lab=sfq[3:0]}
 C {lab_pin.sym} 760 0 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 760 100 0 0 {name=RFQ[3:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 760 100 0 0 {name=RFQ[3:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 760 70 0 1 {name=l31 lab=sfq[3:0]}
 C {lab_pin.sym} 760 130 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 740 100 0 0 {name=l33 lab=vss}
@@ -90,7 +91,7 @@ C {lab_pin.sym} 760 -190 0 1 {name=l34 lab=outq}
 C {lab_pin.sym} 720 -160 0 0 {name=l35 lab=core_en}
 C {lab_pin.sym} 760 -130 0 1 {name=l36 lab=dfq[3:0]}
 C {lab_pin.sym} 760 -160 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MUQ[14:0] W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MUQ[14:0] W=18 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +99,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l38 lab=dq[14:0]}
 C {lab_pin.sym} 1020 0 0 0 {name=l39 lab=ngate}
 C {lab_pin.sym} 1060 30 0 1 {name=l40 lab=suq[14:0]}
 C {lab_pin.sym} 1060 0 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1060 100 0 0 {name=RUQ[14:0] L=0.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 100 0 0 {name=RUQ[14:0] L=5.78 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 70 0 1 {name=l42 lab=suq[14:0]}
 C {lab_pin.sym} 1060 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1040 100 0 0 {name=l44 lab=vss}

@@ -19,7 +19,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
    * - R1
      - Both quadrature modes see the same tank conductance, so a parasitic lag of about 3 degrees picks the mode with Q leading I near 3.07 GHz.
      - Serious
-     - The macro runs in the mode that lowers Leff, with Q lagging I and the frequency rising with the code. Acquisition adds about 20 degrees of lag during the first clock of core_en.
+     - The macro runs in the mode that lowers Leff, with Q lagging I and the frequency rising with the code. Acquisition raises the coupling lag during the first clock of core_en (to about 12 degrees on the drawn tuning pairs at tt, from about 7 while running).
      - Every start from noise (macro, band, steps, quad, wake), since the meter's signed lag fails a wrong-mode start. make mode-test and make mode-seeds at tt (doc/modes.md).
    * - R2
      - The kit's MIM moves +13.3 % and -12.4 % between corners, which put code 15 below 2.50 GHz at the slow corners.
@@ -65,11 +65,11 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - The acquisition shunt pfets of tune_pair sit on tank nodes that swing above vdd, beyond the kit's device ratings, with forward-biased source junctions.
      - Serious
      - The lag capacitors of tune_pair hang from the gates, and the acquisition switch bridges their lower plates, which are held at the tail level and stay within the supply (doc/tuning_pair.md).
-     - benches/blocks/tune_lag.sp shows the running and acquisition lags at three corners. A device-voltage check of the wake and macro benches at the fast and slow corners is not built (open).
+     - benches/blocks/tune_lag.sp shows the running and acquisition lags at three corners. make device-voltages reports the peak terminal voltages and junction bias of every core device during a wake-up at code 15 at ff_hot, ff_cold and ss_cold (doc/device_voltages.md).
    * - R11
      - The transformer model puts half of the 5.3 pF winding overlap at each end, which narrows the band and leaves a 3.8 GHz tone 10 dB below the carrier at ss_cold, code 15.
      - Serious
-     - The model puts a sixth of the overlap at each end, the energy-equivalent share. The remaining tone came from a common-mode oscillation of the secondaries near 6.4 GHz, which a 20 ohm resistor in each secondary centre tap damps (doc/tuning_pair.md).
+     - The model puts a sixth of the overlap at each end, the energy-equivalent share. The remaining tone came from a common-mode oscillation of the secondaries near 6.4 GHz, which a 50 ohm resistor in each secondary centre tap damps at every corner and crossing (doc/tuning_pair.md).
      - single_tone in signoff/enkwad_checks.toml holds every other tone 30 dB below the carrier at codes 0 and 15 at every corner.
    * - R12
      - With enable high while vdd comes up, the power-down latch can start released with flops set.
@@ -80,39 +80,49 @@ The plan was read before design work by reviewers who had no part in it, in thre
 2. Review of the first landing
 ==============================
 
-The first landing was run on a clean clone and at every corner on the schematic. Its findings are listed below with the change that answers each. Items marked open stand in signoff/pending.
+The first landing was run on a clean clone and at every corner on the schematic. Its findings are listed below with the change that answers each and the check that covers it. Items marked open stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 54
+   :widths: 6 30 36 28
 
    * - Item
      - Finding
      - Change
+     - Covered by
    * - 0.1
      - The planted tuning-polarity fault was caught, but its pending row was still listed, so sign-off failed.
      - The row is removed. The fault stays as a [[fault]] entry on quadrature_typical.
+     - The faults check of signoff/enkwad.toml in .ci/run.
    * - 0.2
      - Every row held at all corners stopped before simulating, because the leaf cells had no schematic view in the configuration.
-     - [library] names the xschem netlists as the schematic, and every corner row runs in CI.
+     - [library] names the xschem netlists as the schematic, and the drawn leaves name their layouts, so every corner row runs in CI.
+     - Every corner row of signoff/enkwad.toml in .ci/run.
    * - 0.3
      - signoff/pending and the README gave no figures, and the README's first command failed on a fresh clone.
      - Met rows are removed from signoff/pending, every unmet row gives its best figure, and `make run` builds what it needs and runs the macro at tt.
+     - .ci/run on a clean clone, which prints signoff/pending; the README's results table.
    * - 0.4
      - A 400 ns macro run took 12 minutes and the steps deck 21, for about 280 CPU-minutes in all.
      - The sequencer benches end 60 ns after ready, steps and band run one ngspice a code in parallel, and the start-up noise runs only around core_en. The time step stays at 5 ps, the largest that agrees with a 5 ps run (doc/failures.md, entry 10).
+     - The simulation times that .ci/run prints (scripts/run_times.py), recorded in the README.
    * - 0.5
      - Code 0 is above 2.38 GHz at tt and ff_hot.
-     - Open.
+     - Open after three recorded attempts (doc/failures.md, entries 12, 15 and 16). The band's top end on the drawn core was restored by a smaller gate resistor in the tuning pairs and larger DAC code units (entry 20).
+     - code0_frequency and code15_frequency at the four corners, make band-plot.
    * - 0.6
      - The transformer model put half of the overlap at each end, which narrowed the band and left a second tone at ss_cold, code 15.
-     - The model uses a sixth at each end, the energy-equivalent share. The tone that remained, 16 dB down, is removed by damping the secondaries' common mode, and single_tone holds it at every corner.
+     - The model uses a sixth at each end, the energy-equivalent share. The tone that remained, 16 dB down, is removed by damping the secondaries' common mode.
+     - single_tone in signoff/enkwad_checks.toml at the four corners, and in make crossings at the crossings (doc/crossings.md).
    * - 0.7
      - The meter accepted a pair that was not frequency-locked and an oscillation that stopped in its window.
-     - The meter rejects a steady drift of the Q lag across the window and an oscillation whose crossings or swing do not reach the window's end, with tests for each.
+     - The meter rejects a steady drift of the Q lag across the window and an oscillation whose crossings or swing do not reach the window's end.
+     - tests/test_measure.py.
    * - 0.8
      - The wake bench ran enable 1 ns before a clock edge only.
      - The wake bench runs enable 1 ns before and 1 ns after an edge and prints the worse of the two.
+     - The wake rows of signoff/enkwad.toml at the four corners.
    * - 0.9
      - The acquisition shunts of tune_pair sit on tank nodes above vdd (R10).
-     - The switched part of the lag is on the lower plates of the lag capacitors, within the supply. The report of peak device voltages at ff_hot and ss_cold is open.
+     - The switched part of the lag is on the lower plates of the lag capacitors, within the supply. The peak device voltages are reported at ff_hot, ff_cold and ss_cold (doc/device_voltages.md).
+     - make device-voltages (signoff/volts/enkwad_volts.toml).

@@ -57,13 +57,13 @@ xbuf_i ip in lo_ip lo_in ngate vdd vss                  sf_buffer
 xbuf_q qp qn lo_qp lo_qn ngate vdd vss                  sf_buffer
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated routing between the leaves
 * ------------------------------------------------------------------------------
+* The drawn leaves bring their own wiring from extraction. What stays here is
+* the routing of the core's top level, which is not drawn: the tank nodes to
+* the other tank's tuning pair, the secondaries to their pair, and the gate
+* line across the tails, DAC and buffers.
 
-ctank_ip   ip  vss 15f
-ctank_in   in  vss 15f
-ctank_qp   qp  vss 15f
-ctank_qn   qn  vss 15f
 cdrive_ip  ip  vss 40f
 cdrive_in  in  vss 40f
 cdrive_qp  qp  vss 40f

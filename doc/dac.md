@@ -2,11 +2,11 @@
 
 ## 1. Design
 
-The tuning DAC (cell tune_dac) sets the tail current of the two tuning pairs from the static code tune3 to tune0. Each of its two matched outputs, outi and outq, sinks a floor of four units plus 1, 2, 4 and 8 units for tune0 to tune3. A unit is the degenerated nfet of the tail mirrors (nfet_01v8, W = 16 um, L = 0.5 um, two fingers, over a res_high_po_0p69 of L = 0.8 um) and sits on the same gate line ngate, so the noise of the reference and of the mirrors is common to the core and tuning currents and cancels in their ratio. With the nominal unit of 200 uA, each output carries 0.8 mA at code 0 and 3.8 mA at code 15. This is the first cut, below the 1.25 mA floor and 215 uA step of the block budget.
+The tuning DAC (cell tune_dac) sets the tail current of the two tuning pairs from the static code tune3 to tune0. Each of its two matched outputs, outi and outq, sinks a floor of four units plus 1, 2, 4 and 8 code units for tune0 to tune3. A floor unit is the degenerated nfet of the tail mirrors (nfet_01v8, W = 16 um, L = 0.5 um, two fingers, over a res_high_po_2p85 of L = 6.66 um, 0.9 kohm), and a code unit is the same device scaled by 1.125 (W = 18 um over a res_high_po_2p85 of L = 5.78 um, 0.8 kohm). All units sit on the same gate line ngate, so the noise of the reference and of the mirrors is common to the core and tuning currents and cancels in their ratio. With the nominal unit of 200 uA, each output carries 0.8 mA at code 0 and 4.18 mA at code 15 in steps of 225 uA. The larger code units widen the band at its top end, which the drawn core needs at ss_hot (doc/failures.md, entry 20).
 
 Every unit has its own switch pair. The output switch (W = 10 um, L = 0.15 um) connects the unit to its output when the unit is selected, and the dump switch (W = 4 um, L = 0.15 um) connects it to vdd otherwise, so the supply current does not change with the code. The floor units have output switches of the same size gated by core_en, so that every unit sees the same drop and the binary weights hold. The I and Q units are separate instances, to be drawn common centroid.
 
-The complement of each code bit is made inside the cell. Two kit NOR gates per bit merge core_en into the switch gates, so steerK is tuneK and core_en, and dumpK is the complement of tuneK and core_en. With core_en low both switches of every unit are open and the DAC draws only leakage. A series enable switch in the output, as in the tail mirrors, was tried first and rejected because the tuning pair leaves its tail only about 0.52 V at 3.8 mA at 1.62 V and -40 C, and the unit needs about 0.47 V of that.
+The complement of each code bit is made inside the cell. Two kit NOR gates per bit merge core_en into the switch gates, so steerK is tuneK and core_en, and dumpK is the complement of tuneK and core_en. With core_en low both switches of every unit are open and the DAC draws only leakage. A series enable switch in the output, as in the tail mirrors, was tried first and rejected because the tuning pair leaves its tail only about 0.46 V at code 15 at 1.62 V and -40 C, and the unit needs about 0.47 V of that.
 
 ## 2. Ports
 
@@ -27,10 +27,10 @@ The units steered to each output follow the code as shown below. Units that are 
 | Input | Units per output | Nominal current |
 |---|---|---|
 | core_en | 4 (floor) | 0.8 mA |
-| tune0 | 1 | 0.2 mA |
-| tune1 | 2 | 0.4 mA |
-| tune2 | 4 | 0.8 mA |
-| tune3 | 8 | 1.6 mA |
+| tune0 | 1 | 0.225 mA |
+| tune1 | 2 | 0.45 mA |
+| tune2 | 4 | 0.9 mA |
+| tune3 | 8 | 1.8 mA |
 | core_en low | none, all switches open | 0 |
 
 ## 4. Block bench
@@ -46,50 +46,50 @@ The ss section keeps the poly resistors at their typical values. The kit path is
 
 ## 5. Results
 
-All figures below come from the schematic netlist (build/cells/tune_dac.spice, from `make cells`) in the two runs of Section 4. The output currents per code are given in the following table. outq equals outi to every printed digit, since these runs have no mismatch.
+All figures below come from the schematic netlist (build/cells/tune_dac.spice, from `make cells`) in the two runs of Section 4, with the 2.85 um resistors and the 1.125 code units. The output currents per code are given in the following table. outq equals outi to every printed digit, since these runs have no mismatch.
 
 | Code | Nominal (mA) | tt, 1.8 V, 27 C (mA) | ss, 1.62 V, -40 C (mA) |
 |---|---|---|---|
-| 0 | 0.8 | 0.791 | 0.781 |
-| 1 | 1.0 | 0.988 | 0.975 |
-| 2 | 1.2 | 1.185 | 1.170 |
-| 3 | 1.4 | 1.383 | 1.364 |
-| 4 | 1.6 | 1.579 | 1.558 |
-| 5 | 1.8 | 1.776 | 1.752 |
-| 6 | 2.0 | 1.973 | 1.945 |
-| 7 | 2.2 | 2.169 | 2.138 |
-| 8 | 2.4 | 2.366 | 2.332 |
-| 9 | 2.6 | 2.561 | 2.524 |
-| 10 | 2.8 | 2.757 | 2.716 |
-| 11 | 3.0 | 2.953 | 2.908 |
-| 12 | 3.2 | 3.148 | 3.100 |
-| 13 | 3.4 | 3.344 | 3.291 |
-| 14 | 3.6 | 3.539 | 3.482 |
-| 15 | 3.8 | 3.734 | 3.673 |
+| 0 | 0.800 | 0.791 | 0.781 |
+| 1 | 1.025 | 1.013 | 1.000 |
+| 2 | 1.250 | 1.235 | 1.218 |
+| 3 | 1.475 | 1.456 | 1.437 |
+| 4 | 1.700 | 1.678 | 1.655 |
+| 5 | 1.925 | 1.899 | 1.873 |
+| 6 | 2.150 | 2.120 | 2.090 |
+| 7 | 2.375 | 2.341 | 2.307 |
+| 8 | 2.600 | 2.562 | 2.525 |
+| 9 | 2.825 | 2.782 | 2.740 |
+| 10 | 3.050 | 3.002 | 2.956 |
+| 11 | 3.275 | 3.222 | 3.172 |
+| 12 | 3.500 | 3.442 | 3.387 |
+| 13 | 3.725 | 3.661 | 3.602 |
+| 14 | 3.950 | 3.880 | 3.816 |
+| 15 | 4.175 | 4.099 | 4.029 |
 
 The summary figures printed by the same runs are given below.
 
 | Figure | Name printed | tt | ss, cold |
 |---|---|---|---|
-| Largest step | step_max_ua | 197.4 uA | 194.6 uA |
-| Smallest step | step_min_ua | 194.9 uA | 190.6 uA |
+| Largest step | step_max_ua | 222.0 uA | 219.0 uA |
+| Smallest step | step_min_ua | 218.9 uA | 213.5 uA |
 | I to Q mismatch, largest over codes | mismatch_iq_max_pct | 0 % | 0 % |
-| Supply current, lowest over codes | idd_ma_min | 7.467 mA | 7.346 mA |
-| Supply current, highest over codes | idd_ma_max | 7.510 mA | 7.409 mA |
+| Supply current, lowest over codes | idd_ma_min | 8.199 mA | 8.059 mA |
+| Supply current, highest over codes | idd_ma_max | 8.249 mA | 8.136 mA |
 | Supply current with core_en low | idd_off_ua | 0.001 uA | 0.0001 uA |
-| Settling to 1 % after core_en | settle_core_en_ns | 11.2 ns | 12.0 ns |
+| Settling to 1 % after core_en | settle_core_en_ns | 12.1 ns | 12.9 ns |
 | Gate line | ngate_v | 1.048 V | 1.076 V |
-| Unit current at 1.0 V drain | i_unit_ua | 199.2 uA | 198.8 uA |
-| Lowest unit drain, over codes | vd_min_v | 0.693 V | 0.478 V |
+| Unit current at 1.0 V drain | i_unit_ua | 199.1 uA | 198.9 uA |
+| Lowest unit drain, over codes | vd_min_v | 0.674 V | 0.460 V |
 | Unit knee | knee_v | 0.507 V | 0.470 V |
-| Headroom above the knee | headroom_mv | 186 mV | 8 mV |
+| Headroom above the knee | headroom_mv | 166 mV | -10 mV |
 | ibias pin | ibias_v | 0.300 V | 0.023 V |
 
-The outputs run about 1.5 % under nominal at the top code at tt, because the units sit at a lower drain voltage than the diode unit of bias_dist. The steps shrink slightly with the code for the same reason. The supply current varies by 0.6 % at tt and 0.8 % at the slow corner. At the slow corner the top code leaves the units at their knee, so the output there is 1.6 % under its typical value.
+The outputs run about 2 % under nominal at the top code at tt, because the units sit at a lower drain voltage than the diode unit of bias_dist. The steps shrink slightly with the code for the same reason. The supply current varies by 0.6 % at tt and 1.0 % at the slow corner. At the slow corner the top codes leave the units 10 mV under their knee, so the output at code 15 there is 1.7 % under its typical value.
 
 ## 6. Mismatch
 
-Two samples of the tt_mm section were run with fixed seeds, `ngspice -D rndseed=N -b` on the deck with tt replaced by tt_mm, for N = 1 and 2. They are given in the table below.
+The two samples below were run with the first units (0.69 um wide resistors, 16/0.5 code units) and are not yet repeated with the present ones. Two samples of the tt_mm section were run with fixed seeds, `ngspice -D rndseed=N -b` on the deck with tt replaced by tt_mm, for N = 1 and 2. They are given in the table below.
 
 | Seed | Code 0, outi / outq (mA) | Code 15, outi / outq (mA) | step_min_ua | step_max_ua | mismatch_iq_max_pct |
 |---|---|---|---|---|---|

@@ -63,3 +63,23 @@ With the gate resistors cut from 270 to about 100 ohm and the lag capacitors and
 ## 16. Band attempt 3, wider tuning pairs
 
 With the tuning pairs widened from 24 to 40 um, so that they switch more fully at code 15, the tt band was 2.358 to 2.642 GHz (ratio 1.120) and the amplitude fell (same bench, scratch copy). The frequency step falls from 22.1 MHz at code 0 to 13.1 MHz at code 15 in the kept design, so a binary DAC that reaches 2.62 GHz at code 15 would need steps over 27 MHz at code 0. code0_frequency stays open, at 2.450 GHz at ff_hot.
+
+## 17. Start-up gm of the drawn gm pair at ff_hot
+
+The drawn gm pair, W = 24 um per device, gave a small-signal gm of 4.69 mS at its 1.134 mA start-up tail at ff_hot (benches/blocks/gm_pair_gm.sp, extracted), against the 3 x 2/Rd = 4.87 mS that the start-up margin asks. ff_hot is the corner of least gm, since mobility falls with temperature faster than the fast process raises it. Both devices are now 28 um wide, which gives 4.99 mS at ff_hot and costs about 5 fF of tank capacitance a node.
+
+## 18. Tail mismatch from the degeneration resistors' heads
+
+The first drawn tail mirror held the I to Q tail mismatch to 4.3 % (mean and three sigma over 30 samples, tt, extracted), against the 2.3 % that the quadrature budget leaves to the tails. With resistor mismatch switched off the spread fell from 1.12 % to 0.21 % (one sigma), so the 0.69 um wide, 0.8 um long degeneration resistors set it, mostly through their contact heads. Every unit of the gate line (tail mirror, DAC, bias master and buffer sinks) now has a 2.85 um wide, 6.66 um long resistor of the same 0.9 kohm, and the drawn tail mirror gives 1.0 %. On the macro the quadrature error at code 0 fell from 3.90 to 1.99 degrees (quad bench, 30 samples, tt, gm pair drawn, the rest schematic).
+
+## 19. Magic's shortest high-resistance poly
+
+The tap resistors of tune_pair were drawn by the kit's generator at L = 0.5 um, which gives a 0.34 um body that Magic's own rules reject (poly.1a). They were drawn at 0.51 um, 0.6 % more resistance, until entry 21 lengthened them.
+
+## 20. Band top on the drawn core
+
+With the three leaves drawn, code 15 fell to 2.466 GHz at ss_hot (band bench, extracted gm pair, tail mirror and tuning pair), under the 2.50 GHz limit. The wiring on the tuning pairs' gates and lower plates raised their running lag from 8.2 to 11.3 degrees (benches/blocks/tune_lag.sp at tt), which narrows the band through g = 1 + k r sin(theta), and their drain wiring added about 8 fF. Scaling the DAC's code units by 1.125 raised code 15 at ss_hot by only 11 MHz, to 2.478 GHz, and was kept, since it widens the band without moving code 0. Cutting the gate resistors from 269 to 152 ohm on the extracted netlist raised code 15 at ss_hot to 2.516 GHz and left code 0 where it was, and a forced wrong-mode start still ended in the right mode at codes 0 and 15 at ss_hot and ff_hot (scratch runs of benches/sweep.py band and mode). On the schematic the same change had moved the band by under 0.4 % (entry 15), because the schematic's running lag was already small. The gate resistors are now 152 ohm on the drawn cell, which gives a running lag of 6.7 degrees and an acquisition lag of 12.3 degrees at tt (benches/blocks/tune_lag.sp on the extracted cell), and a start forced into the wrong mode still ends in the right mode at codes 0 and 15 at the four corners.
+
+## 21. Second tone at the crossing of slow devices and low passives
+
+The crossing run (make crossings, schematic, at the commit before the leaves were drawn) put a 3.91 GHz tone 25.4 dB under the carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone. With the drawn leaves and the 152 ohm gate resistors it rose to 17 dB under the carrier. It is the secondaries' common-mode oscillation of entry 14, here near 6.5 GHz, mixed with the carrier: low capacitance raises its frequency, low resistance lowers the damping of the 20 ohm tap resistor, and cold devices add gain. A 30 ohm tap left the tone 26 dB down. A 50 ohm tap (five res_high_po_5p73 of L = 3.2 um) puts it 57 dB down at that crossing, and the band stays within 0.2 % at the four corners (benches/sweep.py band on scratch copies of the extracted netlist).

@@ -4,7 +4,7 @@
 
 The two tanks can oscillate in two quadrature modes. In the intended mode Q lags I, the tuning pairs lower the effective inductance, and the frequency rises with the tuning code. In the other mode Q leads I and the frequency is lower. At low codes both modes are stable once running, so the mode is chosen while the oscillation builds up.
 
-The choice is made during acquire, the first clock cycle of core_en (25 ns). The sequencer forces the DAC to code 15, and a switch in each tuning pair bridges the lower plates of its lag capacitors, which raises the lag of the coupling from about 8 to about 20 degrees (doc/tuning_pair.md). Only the intended mode grows in that state. The code then takes the value on the pins, and the running lag is left to the series gate resistors and the pairs' gates (doc/failures.md, sections 2 and 3).
+The choice is made during acquire, the first clock cycle of core_en (25 ns). The sequencer forces the DAC to code 15, and a switch in each tuning pair bridges the lower plates of its lag capacitors, which raises the lag of the coupling from about 7 to about 12 degrees on the drawn tuning pairs at tt (doc/tuning_pair.md). Only the intended mode grows in that state. The code then takes the value on the pins, and the running lag is left to the series gate resistors and the pairs' gates (doc/failures.md, sections 2 and 3).
 
 ## 2. Benches
 

@@ -4,11 +4,13 @@
 
 The tuning pair (cell tune_pair) steers the DAC current through the secondary of its tank's transformer. Its two nfet_01v8 devices (W = 24 um, L = 0.15 um, four fingers) are driven by the other tank, so the secondary current is in quadrature with its own tank. The pair of tank I is driven from tank Q, and the pair of tank Q from tank I crossed.
 
-Each gate is fed from its tank node through a fixed res_high_po_2p85 of L = 1.1 um, about 270 ohm. With the pair's gate capacitance it gives the running lag of about 8 degrees at 2.5 GHz. A cap_mim_m3_1 of 6 x 6 um, about 76 fF, hangs from each gate. During acquisition an nfet_01v8 (W = 12 um, L = 0.15 um) bridges the two capacitors' lower plates. The bridge is a virtual ground for the differential drive, so the capacitors load the gates and the lag rises to about 20 degrees, which makes the mode with Q leading I unstable at the forced code 15. Outside acquisition the switch is open and the capacitors only add the switch's small capacitance to the gates.
+Each gate is fed from its tank node through a fixed res_high_po_5p73 of L = 1.4 um, about 150 ohm. With the pair's gate capacitance and the wiring of the drawn cell it gives a running lag of about 6 to 7 degrees at 2.5 GHz (extracted cell, Section 4). The running lag sets the top of the band: it enters the amplitude factor g = 1 + k r sin(theta), and a larger lag narrows the band. The earlier 270 ohm gave about 8 degrees on the schematic but 11.3 degrees on the first drawn cell, whose gate and lower-plate wiring adds about 3 degrees. A band run of the macro with the drawn leaves then put code 15 at 2.478 GHz at ss_hot, under the 2.50 GHz limit, and 2.516 GHz with the two resistors of that extracted netlist changed to 150 ohm.
+
+A cap_mim_m3_1 of 6 x 6 um, about 76 fF, hangs from each gate. During acquisition an nfet_01v8 (W = 12 um, L = 0.15 um) bridges the two capacitors' lower plates. The bridge is a virtual ground for the differential drive, so the capacitors load the gates and the lag rises to about 12 degrees (extracted cell, tt), which makes the mode with Q leading I unstable at the forced code 15. Outside acquisition the switch is open and the capacitors only add the switch's small capacitance to the gates.
 
 The gates sit at vdd and swing above it, as the tank nodes do. No switch is placed on them. The switch and the capacitors' lower plates are held at the level of the pair's tail by two res_high_po_0p35 of L = 20 um, about 21 kohm each, in both states. The lower plates therefore swing within the supply, and the switch turns off at the end of acquisition without a step in their DC level, so none of its junctions is forward-biased. The switch's gate is acquire_b, the buffered copy of acquire, high during acquisition.
 
-The secondary's centre tap returns to vdd through five res_high_po_5p73 of L = 0.5 um in parallel, about 20 ohm. Differential currents do not flow in the tap, so the resistor damps only the secondary's common mode (Section 5). It carries the pair's DC current and drops about 75 mV at code 15.
+The secondary's centre tap returns to vdd through five res_high_po_5p73 of L = 3.2 um in parallel, about 50 ohm. Differential currents do not flow in the tap, so the resistor damps only the secondary's common mode (Section 5). It carries the pair's DC current and drops about 0.2 V at code 15.
 
 ## 2. Ports
 
@@ -30,27 +32,41 @@ The devices and the reason for each size are listed below. The values are those 
 | Device | Size | Value | Reason |
 |---|---|---|---|
 | M1, M2 | nfet_01v8, 24 / 0.15 um, four fingers | | switches 4 mA with the 0.7 V tank swing |
-| RP, RN | res_high_po_2p85, L = 1.1 um | 270 ohm | running lag of about 8 degrees with the pair's gate |
-| CP, CN | cap_mim_m3_1, 6 x 6 um | 76 fF | lag of about 20 degrees when bridged |
+| RP, RN | res_high_po_5p73, L = 1.4 um | 152 ohm | running lag of about 6 to 7 degrees on the drawn cell, which keeps the top of the band at the slow corners |
+| CP, CN | cap_mim_m3_1, 6 x 6 um | 76 fF | lag of about 12 degrees when bridged |
 | MS | nfet_01v8, 12 / 0.15 um, two fingers | about 400 ohm on | a quarter of the two capacitors' reactance in series at 2.5 GHz |
 | RBP, RBN | res_high_po_0p35, L = 20 um | 21 kohm | hold the lower plates at the tail level |
-| RT[4:0] | res_high_po_5p73, L = 0.5 um, five in parallel | 20 ohm | damp the secondary's common mode |
+| RT[4:0] | res_high_po_5p73, L = 3.2 um, five in parallel | 50 ohm | damp the secondary's common mode at every corner and crossing |
+
+RP and RN are 169 ohm at ss_cold and 134 ohm at ff_hot, the corners of Section 4.
 
 ## 4. Gate lag
 
-The lag is measured by `ngspice -b benches/blocks/tune_lag.sp`, run from the repository root after `make cells`. The bench drives two copies of the pair from ideal tank nodes at vdd, one with acquire low and a swing of 0.5 V peak on each node, the other with acquire high and 0.8 V, the swings of running and of acquisition. The drains sit at vdd and each tail sinks 3.73 mA, the DAC's code 15 current at tt. The lag is the angle of the differential drive over the differential gate voltage at the 2.5 GHz fundamental, taken over ten periods after four. The ss and ff runs use the same deck with the ss section, 1.62 V and -40 C, and with the ff section, 1.98 V and 85 C, changed by sed as for the DAC bench. The previous schematic, with the pfet shunts on the tank nodes, was run in a scratch copy of the deck with the old port list.
+The lag is measured by benches/blocks/tune_lag.sp. The bench drives two copies of the pair from ideal tank nodes at vdd, one with acquire low and a swing of 0.5 V peak on each node, the other with acquire high and 0.8 V, the swings of running and of acquisition. The drains sit at vdd and each tail sinks 3.73 mA, the DAC's code 15 current at tt. The lag is the angle of the differential drive over the differential gate voltage at the 2.5 GHz fundamental, taken over ten periods after four.
 
-The lags from the block bench (schematic) are listed below.
+As committed, the deck includes build/cells/tune_pair.spice with the tt models and runs as `ngspice -b benches/blocks/tune_lag.sp` from the repository root after `make cells`. The figures below come from scratch copies of it, one for each corner and netlist. Each copy includes either the schematic's netlist or build/extracted/tune_pair.spice, which `signoff extract signoff/tune_pair.toml tune_pair` writes from the drawn cell. Its model lines, supply and temperature are those that signoff writes for the corners of signoff/tune_pair.toml: tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The 270 ohm columns are the same runs on the previous schematic and on the first drawn cell, both with res_high_po_2p85 of L = 1.1 um.
 
-| Corner | Running, previous | Running | Acquisition, previous | Acquisition |
+The running lags are listed below.
+
+| Corner | 270 ohm, schematic | 270 ohm, extracted | 150 ohm, schematic | 150 ohm, extracted |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 10.1 deg | 8.2 deg | 19.7 deg | 18.9 deg |
-| ss, 1.62 V, -40 C | 11.5 deg | 8.1 deg | 18.9 deg | 18.4 deg |
-| ff, 1.98 V, 85 C | 9.3 deg | 8.3 deg | 20.5 deg | 19.4 deg |
+| tt | 8.1 deg | 11.3 deg | 4.7 deg | 6.7 deg |
+| ss_cold | 9.2 deg | 12.8 deg | 5.4 deg | 7.6 deg |
+| ff_hot | 7.1 deg | 9.9 deg | 4.1 deg | 5.8 deg |
 
-The bench also prints the range of one lower plate while running, 0.41 to 1.32 V at tt, 0.20 to 1.10 V at ss and 0.63 to 1.55 V at ff.
+The acquisition lags are listed below.
 
-The lag was also taken in the macro, from scratch copies of the code 15 band runs (schematic) with the gate, tank and plate nodes saved. The acquisition window is 27 to 39 ns and the running window 55 to 80 ns. The lags in the macro are listed below, with the extremes over the whole run after core_en.
+| Corner | 270 ohm, schematic | 270 ohm, extracted | 150 ohm, schematic | 150 ohm, extracted |
+|---|---|---|---|---|
+| tt | 18.9 deg | 20.5 deg | 11.2 deg | 12.3 deg |
+| ss_cold | 22.2 deg | 23.9 deg | 13.4 deg | 14.6 deg |
+| ff_hot | 15.7 deg | 17.2 deg | 9.3 deg | 10.2 deg |
+
+The drawn cell adds about 2 degrees to the running lag, through 10.7 fF of wiring on each gate and 10.3 to 11.4 fF on each lower plate. About 0.6 fF of each gate's wiring is the larger heads of the res_high_po_5p73. At tt, 1 fF more on both gates adds 0.14 degrees to the running lag and 1 fF more on both lower plates adds 0.09 degrees.
+
+The bench also prints the range of one lower plate while running. On the extracted cell it is 0.45 to 1.30 V at tt, 0.22 to 1.08 V at ss_cold and 0.68 to 1.51 V at ff_hot.
+
+With the 270 ohm resistors, the lag was also taken in the macro, from scratch copies of the code 15 band runs (schematic) with the gate, tank and plate nodes saved. The acquisition window is 27 to 39 ns and the running window 55 to 80 ns. The lags in the macro are listed below, with the extremes over the whole run after core_en.
 
 | Corner | Acquisition | Running | Lower plates | Across a lag capacitor |
 |---|---|---|---|---|
@@ -80,11 +96,11 @@ The same run had zero-volt sources in series with every pair and winding. The po
 
 ### 5.2 Fix
 
-The centre tap is the only path that carries the common mode and not the differential current, so the damping resistor sits there. With the earlier gate network of Section 6, a tap resistor of 10 ohm put the tone 81 dB down at ss_cold, code 15, and 5 ohm left it 46 dB down. The 20 ohm of the cell damps the oscillation within a few nanoseconds of the end of acquisition at every corner. With the tap tied straight to vdd the present gate network still oscillates, with the tone 16.5 dB down at tt and 12.6 dB down at ss_cold, code 15. A resistor in the primary's tap works as well, but it lowers the DC level of the gates and of the DAC output, whose headroom at ss_cold is about 8 mV.
+The centre tap is the only path that carries the common mode and not the differential current, so the damping resistor sits there. With the earlier gate network of Section 6, a tap resistor of 10 ohm put the tone 81 dB down at ss_cold, code 15, and 5 ohm left it 46 dB down. With the 270 ohm gate resistors, 20 ohm damped the oscillation within a few nanoseconds of the end of acquisition at every corner. With the 152 ohm gate resistors and the drawn leaves, 20 ohm left the tone 17 dB down at ss, 1.62 V, -40 C with low passives (code 15), 30 ohm left it 26 dB down, and 50 ohm puts it 57 dB down there and at least 58 dB down at the four corners (doc/failures.md, entry 21). With the tap tied straight to vdd the present gate network still oscillates, with the tone 16.5 dB down at tt and 12.6 dB down at ss_cold, code 15. A resistor in the primary's tap works as well, but it lowers the DC level of the gates and of the DAC output, whose headroom at ss_cold is about 8 mV.
 
 ### 5.3 Band and tone
 
-The band runs are `python3 benches/sweep.py band --header HEADER --netlist CELLS --jobs 2`, one per corner, with the corner's kit header (models, temperature and supply) and a netlist that includes every build/cells/*.spice. The previous figures come from the same command on the schematic before this change. The tone figure is spur_code0_db and spur_code15_db, the dB by which the largest tone that is no harmonic of the carrier lies below it, the worse of I and Q. About 71 dB is the floor of the 25 ns window. The figures (schematic) are listed below.
+The band runs are `python3 benches/sweep.py band --header HEADER --netlist CELLS --jobs 2`, one per corner, with the corner's kit header (models, temperature and supply) and a netlist that includes every build/cells/*.spice. The previous figures come from the same command on the schematic before this change. The tone figure is spur_code0_db and spur_code15_db, the dB by which the largest tone that is no harmonic of the carrier lies below it, the worse of I and Q. About 71 dB is the floor of the 25 ns window. The figures (schematic, 270 ohm gate resistors) are listed below.
 
 | Corner | Code 0, previous | Code 0 | Code 15, previous | Code 15 | Tone at code 0 | Tone at code 15, previous | Tone at code 15 |
 |---|---|---|---|---|---|---|---|
@@ -96,6 +112,32 @@ The band runs are `python3 benches/sweep.py band --header HEADER --netlist CELLS
 The ratio of code 15 to code 0 at tt rises from 1.114 to 1.118, since the running lag is smaller. The smallest buffer amplitude, vout_min_mv, is 657 mV at tt and 506 mV at ss_cold, against 662 and 510 mV before.
 
 A wake-up forced into Q leading I by `python3 benches/sweep.py mode --force 1.5e-3 --codes C --jobs 1` ends with Q lagging I at codes 0 and 15 at all four corners (wrong_mode_starts = 0). In each run the tanks hold Q about 89.6 degrees ahead of I at the end of the forcing, 20 to 25 ns.
+
+### 5.4 Gate resistors of 150 ohm
+
+The band command of Section 5.3 was run again with the 150 ohm gate resistors, once with the schematic of tune_pair and once with build/extracted/tune_pair.spice in its place. Every other leaf is its schematic. The figures with the schematic are listed below.
+
+| Corner | Code 0 | Code 15 | Tone at code 0 | Tone at code 15 |
+|---|---|---|---|---|
+| tt | 2.384 GHz | 2.713 GHz | 58.7 dB | 19.5 dB |
+| ss_cold | 2.308 GHz | 2.610 GHz | 59.5 dB | 13.1 dB |
+| ss_hot | 2.306 GHz | 2.587 GHz | 59.0 dB | 60.6 dB |
+| ff_hot | 2.459 GHz | 2.805 GHz | 58.7 dB | 69.9 dB |
+
+The figures with the extracted cell are listed below.
+
+| Corner | Code 0 | Code 15 | Tone at code 0 | Tone at code 15 |
+|---|---|---|---|---|
+| tt | 2.354 GHz | 2.668 GHz | 63.4 dB | 61.2 dB |
+| ss_cold | 2.280 GHz | 2.582 GHz | 88.3 dB | 49.7 dB |
+| ss_hot | 2.277 GHz | 2.540 GHz | 69.1 dB | 58.8 dB |
+| ff_hot | 2.425 GHz | 2.751 GHz | 58.9 dB | 65.2 dB |
+
+On the schematic the common-mode oscillation of Section 5.1 returns at tt and ss_cold, code 15, and the tone misses the 30 dB of the single_tone row. At ss_cold it lies at 4.15 GHz, 6.76 GHz less the carrier, and keeps its level to the end of the run; the 270 ohm schematic gave 83.1 dB in the same run. Lag at the gates damps the loop (Section 6), and the drawn cell's wiring adds about 2 degrees of running lag, so on the extracted cell the 3.99 GHz tone at ss_cold decays after acquisition and ends 49.7 dB down.
+
+A wake-up forced into Q leading I by `python3 benches/sweep.py mode --force 1.5e-3 --codes 0 15 --jobs 2` with the extracted cell ends with Q lagging I at codes 0 and 15 at all four corners (wrong_mode_starts = 0). The tanks hold Q 89.6 to 89.8 degrees ahead of I from 19 to 25 ns. With the schematic the same holds at tt and ff_hot.
+
+The extracted netlist of the first drawn cell with its gate resistors changed to 150 ohm, as in the band run of Section 1, gives code 15 at 2.542 GHz at ss_hot in the same command, 1.8 MHz above the redrawn cell.
 
 ## 6. Alternatives
 

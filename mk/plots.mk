@@ -1,0 +1,17 @@
+# ==============================================================================
+# plots.mk  datasheet plots of the band and the drawn cells
+# ==============================================================================
+
+PYTHON_EXE   ?= python3
+BAND_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: band-plot layout-plot
+band-plot: all
+	for corner in $(BAND_CORNERS); do \
+	    $(SIGNOFF) sim signoff/enkwad.toml steps --corner $$corner --out $(BUILD)/band/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_band.py $(BUILD)/band --out doc/plots --run "(make band-plot)"
+
+# KLayout's Python module draws the pictures
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) --out doc/plots

@@ -30,9 +30,15 @@ $(MODES_HEADER): mk/modes.mk
 	    '.temp 27' '.param vdd=1.8' \
 	    '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' > $@
 
-$(MODES_NETLIST): $(CELL_NET)
+# drawn leaves from their extraction, as signoff simulates them
+MODES_DRAWN   := gm_pair tail_mirror tune_pair
+MODES_CELLS   := $(filter-out $(patsubst %,$(BUILD)/cells/%.spice,$(MODES_DRAWN)),$(CELL_NET)) \
+                 $(patsubst %,$(BUILD)/extracted/%.spice,$(MODES_DRAWN))
+
+$(MODES_NETLIST): $(CELL_NET) $(LAYOUT_GDS)
 	@mkdir -p $(@D)
-	printf '.include %s\n' $(abspath $(CELL_NET)) > $@
+	$(SIGNOFF) extract signoff/enkwad.toml $(MODES_DRAWN)
+	printf '.include %s\n' $(abspath $(MODES_CELLS)) > $@
 
 # ------------------------------------------------------------------------------
 # Forced start in the wrong mode

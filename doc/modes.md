@@ -8,7 +8,7 @@ The choice is made during acquire, the first clock cycle of core_en (25 ns). The
 
 ## 2. Benches
 
-Both checks run benches/static.sp through benches/sweep.py in its `mode` kind, one ngspice run a code. Each run is an 80 ns start from seeded noise of 21.9 pA/rtHz across each tank (scripts/start_noise.py), with static enables from the wake_drive fixture. Core_en and acquire rise at 15 ns, acquire falls at 40 ns and the meter (enkwad/measure.py) reads the differential buffer outputs from 55 to 80 ns. A start counts as a wrong-mode start when the measured lag of Q behind I is negative.
+Both checks run benches/static.sp through benches/sweep.py in its `mode` kind, one ngspice run a code. Each run is an 80 ns start from seeded noise of 15.7 pA/rtHz across each tank (scripts/start_noise.py), with static enables from the wake_drive fixture. Core_en and acquire rise at 15 ns, acquire falls at 40 ns and the meter (enkwad/measure.py) reads the differential buffer outputs from 55 to 80 ns. A start counts as a wrong-mode start when the measured lag of Q behind I is negative.
 
 The forced start adds the force_mode drive of benches/fixture.spice. Its amplitude is MODES_FORCE in mk/modes.mk, and the other settings are the subcircuit's defaults. All are listed below.
 
@@ -64,17 +64,17 @@ mode-test prints the frequency and lag of each code and wrong_mode_starts. It fa
 
 ## 5. Results
 
-All figures in this section come from the schematic netlist (build/cells, from `make cells`) at tt, 1.8 V and 27 C, with netlist/xfmr.spice at 0.88 pF from each primary end to its secondary, the tuning-pair network of doc/tuning_pair.md and start-up noise of 15.7 pA/rtHz.
+All figures in this section come from the runs at commit 8bc6c06 at tt, 1.8 V and 27 C, with the gm pairs, tuning pairs and tail mirrors extracted from their layouts (`signoff extract`), the other leaves as schematics, netlist/xfmr.spice at 0.88 pF from each primary end to its secondary, the tuning-pair network of doc/tuning_pair.md (152 ohm gate resistors, an acquisition lag of about 12 degrees) and start-up noise of 15.7 pA/rtHz.
 
 The forced start of `make mode-test` settled in the intended mode at every code, as the table below shows.
 
 | Code | Lag (deg) | Frequency (GHz) |
 |---|---|---|
-| 0 | 91.17 | 2.37648 |
-| 8 | 90.37 | 2.54541 |
-| 15 | 90.27 | 2.65804 |
+| 0 | 91.19 | 2.33033 |
+| 8 | 90.34 | 2.51952 |
+| 15 | 90.26 | 2.63832 |
 
-The run printed wrong_mode_starts = 0 and passed. The same forced start at codes 0 and 15 is the forced_mode row of signoff/enkwad_checks.toml, which CI runs at all four corners.
+The run printed wrong_mode_starts = 0 and passed. The same forced start at codes 0 and 15 is the forced_mode row of signoff/enkwad_checks.toml, which CI runs at the four corners and at the ss_cold_rclow crossing.
 
 The 60 starts from noise of `make mode-seeds` are summarized below.
 
@@ -83,20 +83,12 @@ The 60 starts from noise of `make mode-seeds` are summarized below.
 | Starts | 60 |
 | Wrong-mode starts | 0 |
 | Unmeasured starts | 0 |
-| Lag at code 0, over the seeds | 91.17 to 91.20 deg |
-| Lag at code 8, over the seeds | 90.37 deg |
-| Lag at code 15, over the seeds | 90.27 deg |
-| Frequency at code 0, 8 and 15 | 2.37647 to 2.37648, 2.54541 and 2.65804 GHz |
+| Lag at code 0, over the seeds | 91.16 to 91.21 deg |
+| Lag at code 8, over the seeds | 90.34 deg |
+| Lag at code 15, over the seeds | 90.26 deg |
 
-No run failed to simulate or to be measured.
-
-The run times are given in the following table. The CPU time is that of one ngspice run, as sweep.py records it in each code folder. The mode-seeds run shared the machine with a CI run for most of its time.
-
-| Run | Wall time | ngspice runs | CPU time a run |
-|---|---|---|---|
-| make mode-test | not recorded | 3 | 52.9 to 57.2 s |
-| make mode-seeds | about 1920 s | 60 | 44.7 to 68.9 s, 3098 s in all |
+No run failed to simulate or to be measured. The 60 ngspice runs took 60 to 113 s of CPU each, 5328 s in all, while the crossing and band-plot runs shared the machine. The runs of the earlier schematic design (270 ohm gate resistors, an acquisition lag of about 20 degrees) also gave 0 wrong-mode starts of 60.
 
 ## 6. Not covered
 
-The make targets run the typical corner only, on the schematic view. The forced start at codes 0 and 15 also runs at the four corners of the specification in CI (forced_mode). Supply and temperature crossings outside those corners, mismatch and the extracted layout were not run, nor was a forced wake-up through the sequencer (seq_macro). The drive trials and the margin of Section 3 rest on code 0 alone. The wrong mode was not forced in any other shape, such as a drive of one tank or an in-phase start.
+The make targets run the typical corner only. The forced start at codes 0 and 15 also runs at the four corners of the specification and one crossing in CI (forced_mode). Other crossings and mismatch were not run, nor was a forced wake-up through the sequencer (seq_macro). The drive trials and the margin of Section 3 rest on code 0 alone. The wrong mode was not forced in any other shape, such as a drive of one tank or an in-phase start.

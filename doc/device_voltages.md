@@ -1,0 +1,24 @@
+# Device voltages
+
+## 1. Run
+
+`make device-voltages` wakes the macro with its sequencer at code 15 through signoff/volts/enkwad_volts.toml, outside CI, at the highest supply at both ends of the temperature range and at the slow cold corner. The run covers power-up of the bias, acquisition at the forced code 15 with the lag capacitors bridged, and 60 ns of running after ready. benches/volts.py flattens the netlist, saves every node of the core's devices and reports, for every MOS device of the core, the peak drain-source, gate-source and gate-drain voltage and the largest forward bias of its drain or source junction. The kit states its 1.8 V devices for 0 to 1.95 V across the terminals and body bias up to 0.3 V forward. Each run writes its full table to code_15/volts.md in its folder.
+
+## 2. Results
+
+The table below gives the peak over the devices of each instance, from the run at commit 8bc6c06 with the gm pairs, tuning pairs and tail mirrors extracted and the other leaves as schematics.
+
+| Instance | Devices | ff_hot, 1.98 V, 85 C (V) | ff_cold, 1.98 V, -40 C (V) | ss_cold, 1.62 V, -40 C (V) |
+|---|---|---|---|---|
+| xgm_i, xgm_q | 12 each | 1.324 | 1.324 | 1.262 |
+| xtune_i, xtune_q | 14 each | 1.708 | 1.614 | 1.597 |
+| xbuf_i, xbuf_q | 6 each | 1.797 | 1.634 | 1.424 |
+| xtail | 36 | 1.747 | 1.682 | 1.242 |
+| xdac | 148 | 2.066 | 2.078 | 1.733 |
+| xbias | 16 | 2.037 | 2.048 | 1.707 |
+| kit buffers of the digital inputs | 6 each | 2.037 | 2.048 | 1.740 |
+| Largest junction forward bias | | 0.086 | 0.098 | 0.120 |
+
+No device that touches a tank, a secondary or a lag capacitor comes within 0.15 V of the kit's 1.95 V, so the acquisition switch on the lower plates (design review R10) keeps the tank swing above vdd off every junction and oxide. No junction is forward-biased by more than 0.12 V.
+
+At 1.98 V, the top of the specification's supply range, every device that spans the whole supply exceeds the kit's 1.95 V, and the inverters and buffers of the digital inputs overshoot the supply by up to 0.1 V on their edges, to 2.08 V in the DAC's code inverters. That is 129 devices at each fast corner, all of them logic, switches or bias devices across the rails. The supply range is the specification's, so no change of the design brings them under 1.95 V at 1.98 V; the item stays open in signoff/pending as device_voltages.

@@ -82,4 +82,4 @@ With the three leaves drawn, code 15 fell to 2.466 GHz at ss_hot (band bench, ex
 
 ## 21. Second tone at the crossing of slow devices and low passives
 
-The crossing run (make crossings, schematic, at the commit before the leaves were drawn) put a 3.91 GHz tone 25.4 dB under the carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone. With the drawn leaves and the 152 ohm gate resistors it rose to 17 dB under the carrier. It is the secondaries' common-mode oscillation of entry 14, here near 6.5 GHz, mixed with the carrier: low capacitance raises its frequency, low resistance lowers the damping of the 20 ohm tap resistor, and cold devices add gain. A 30 ohm tap left the tone 26 dB down. A 50 ohm tap (five res_high_po_5p73 of L = 3.2 um) puts it 57 dB down at that crossing, and the band stays within 0.2 % at the four corners (benches/sweep.py band on scratch copies of the extracted netlist).
+The crossing run (make crossings, schematic, at the commit before the leaves were drawn) put a 3.91 GHz tone 25.4 dB under the carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone. With the drawn leaves and the 152 ohm gate resistors it rose to 17 dB under the carrier. It is the secondaries' common-mode oscillation of entry 14, here near 6.5 GHz, mixed with the carrier: low capacitance raises its frequency, low resistance lowers the damping of the 20 ohm tap resistor, and cold devices add gain. A 30 ohm tap left the tone 26 dB down. A 50 ohm tap (five res_high_po_5p73 of L = 3.2 um) puts it 57 dB down at that crossing, and the band stays within 0.2 % at the four corners (benches/sweep.py band on scratch copies of the extracted netlist). The schematic alone, without the drawn wiring's lag, still carries the tone 19.3 dB down at ss_cold, code 15 (doc/tuning_pair.md, Section 5.5).

@@ -115,7 +115,7 @@ A wake-up forced into Q leading I by `python3 benches/sweep.py mode --force 1.5e
 
 ### 5.4 Gate resistors of 150 ohm
 
-The band command of Section 5.3 was run again with the 150 ohm gate resistors, once with the schematic of tune_pair and once with build/extracted/tune_pair.spice in its place. Every other leaf is its schematic. The figures with the schematic are listed below.
+The runs of this section were made with the 20 ohm tap of the time. The band command of Section 5.3 was run again with the 150 ohm gate resistors, once with the schematic of tune_pair and once with build/extracted/tune_pair.spice in its place. Every other leaf is its schematic. The figures with the schematic are listed below.
 
 | Corner | Code 0 | Code 15 | Tone at code 0 | Tone at code 15 |
 |---|---|---|---|---|
@@ -154,3 +154,7 @@ The attempts below were run at code 15 with the band bench (schematic) before th
 | 200 fF or 450 fF from the tuning tail to vss | 15.6 dB | 12.5 to 14.0 dB | worse, more tail capacitance |
 
 A switch from each lower plate to vss, with the plates held at the tail level while running, gave the same lags. At the end of acquisition it left the plates at vss with the gate swing on them, and they fell to about -0.6 V for half a nanosecond while they charged, so the switch across the plates replaced it.
+
+### 5.5 Tap of 50 ohm
+
+With the 50 ohm tap, the drawn leaves hold every other tone at least 58.7 dB below the carrier at the four corners (`signoff sim signoff/enkwad.toml band`, commit 8bc6c06) and at least 57.3 dB at the crossings (doc/crossings.md). The schematic of the same design, with no wiring, still carries the tone at ss_cold, code 15, 19.3 dB below the carrier, while tt is 69.5 dB down (`signoff sim ... band --schematic`). The margin against the common-mode loop therefore rests on about 2 degrees of running lag that the drawn gate and plate wiring adds. The sign-off rows simulate the extracted cell, so they hold the drawn circuit; a change of the gate wiring must be checked against the tone.

@@ -10,60 +10,79 @@ Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler 
 
 ## 1. Results
 
-The table below gives every row of the specification and the project's own rows (signoff/enkwad_checks.toml) with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the schematic netlists of the leaf cells with estimated wire loads, measured by the `signoff run` of .ci/run on a clean clone at commit 2bb5002 (build/signoff/enkwad and build/signoff/enkwad_checks). No leaf is drawn yet, so no figure is extracted. Rows that are not met stand in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the `signoff run` of .ci/run on a clean clone at commit d598a96 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff prints it as "schematic", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| quadrature_typical | 86 to 94 deg | 90.37 deg | tt, code 8 | met |
-| quadrature_corners | 86 to 94 deg | 90.37 to 90.39 deg | four corners, code 8 | met |
-| code0_frequency | at most 2.38 GHz | 2.450 GHz | ff_hot (tt 2.376, ss_cold 2.301, ss_hot 2.299) | not met, pending |
-| code15_frequency | at least 2.50 GHz | 2.534 GHz | ss_hot (tt 2.658, ss_cold 2.571, ff_hot 2.742) | met |
-| code_step | at most 30 MHz | 22.09 MHz | tt, code 0 to 1 | met |
-| quadrature_error | -4 to 4 deg, mean and three sigma | 3.90 deg | tt, code 0, 30 samples (code 15: 0.77) | met |
-| quadrature_error_stretch | -2 to 2 deg | 3.90 deg | tt, code 0, 30 samples | stretch goal missed |
-| wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | met |
-| ready_sequence | 45 to 135 deg | 90.27 to 91.22 deg | four corners, codes 0 and 15 | met |
-| ready_frequency | at most 1 % | 0.0001 % | tt, code 15 | met |
-| ready_amplitude | at most 10 % | 0.002 % | tt, code 0 | met |
-| buffer_amplitude | at least 400 mV | 505.5 mV | ss_cold | met |
-| supply_current | at most 19 mA | 11.26 mA | tt, code 8 | met |
-| powerdown_current | at most 5 uA | 0.458 uA | ff_hot | met |
-| model_frequency | at most 2 % | none | | model not built, pending |
-| phase_noise | at most -100 dBc/Hz | none | | model not built, pending |
-| phase_noise_stretch | at most -110 dBc/Hz | none | | model not built |
-| sequencer_bench | 0 failures | none | | not built, pending |
-| sequencer_reset | 0 unknown outputs | none | | not built, pending |
-| flow_violations | 0 | none | | not built, pending |
-| flow_setup_slack | at least 0 ns | none | | not built, pending |
-| flow_hold_slack | at least 0 ns | none | | not built, pending |
-| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | tt, codes 0 and 15 at four corners | met |
-| forced_mode (own) | 0 wrong-mode starts | 0 | four corners, codes 0 and 15 | met |
+| Row | Limit | Figure | Where | View | Status |
+|---|---|---|---|---|---|
+| quadrature_typical | 86 to 94 deg | 90.34 deg | tt, code 8 | extracted | met |
+| quadrature_corners | 86 to 94 deg | 90.34 to 90.37 deg | four corners, code 8 | extracted | met |
+| code0_frequency | at most 2.38 GHz | 2.399 GHz | ff_hot (tt 2.330, ss_cold 2.259, ss_hot 2.254) | extracted | not met, pending |
+| code15_frequency | at least 2.50 GHz | 2.510 GHz | ss_hot (tt 2.638, ss_cold 2.555, ff_hot 2.718) | extracted | met |
+| code_step | at most 30 MHz | 25.13 MHz | tt, code 0 to 1 | extracted | met |
+| quadrature_error | -4 to 4 deg, mean and three sigma | 1.95 deg | tt, code 0, 30 samples (code 15: 0.44) | extracted | met |
+| quadrature_error_stretch | -2 to 2 deg | 1.95 deg | tt, code 0, 30 samples | extracted | stretch goal met |
+| wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | met |
+| ready_sequence | 45 to 135 deg | 90.25 to 91.22 deg | four corners, codes 0 and 15 | extracted | met |
+| ready_frequency | at most 1 % | 0 % | four corners, codes 0 and 15 | extracted | met |
+| ready_amplitude | at most 10 % | 0.002 % | ss_hot, code 0 | extracted | met |
+| buffer_amplitude | at least 400 mV | 493.2 mV | ss_cold | extracted | met |
+| supply_current | at most 19 mA | 11.98 mA | tt, code 8 | extracted | met |
+| powerdown_current | at most 5 uA | 0.458 uA | ff_hot | extracted | met |
+| model_frequency | at most 2 % | none | | | model not built, pending |
+| phase_noise | at most -100 dBc/Hz | none | | | model not built, pending |
+| phase_noise_stretch | at most -110 dBc/Hz | none | | | model not built |
+| sequencer_bench | 0 failures | none | | | not built, pending |
+| sequencer_reset | 0 unknown outputs | none | | | not built, pending |
+| flow_violations | 0 | none | | | not built, pending |
+| flow_setup_slack | at least 0 ns | none | | | not built, pending |
+| flow_hold_slack | at least 0 ns | none | | | not built, pending |
+| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | ss_cold, codes 0 and 15 at four corners and ss_cold_rclow | extracted | met |
+| forced_mode (own) | 0 wrong-mode starts | 0 | four corners and ss_cold_rclow, codes 0 and 15 | extracted | met |
+| startup_gm (own, gm_pair) | at least 4.87 mS | 4.987 mS | ff_hot | drawn leaf | met |
+| steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | met |
+| tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.007 % | tt, 30 samples | drawn leaf | met |
+
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on quadrature_typical, a dummy gate on p in gm_pair's LVS) are caught. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
+
+![band](doc/plots/band.png)
 
 ## 2. Commands
 
-The sign-off tool `signoff` is needed, as are ngspice, xschem, Icarus Verilog and Yosys, and the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The sign-off tool `signoff` is needed, as are ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen and KLayout, and the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-    make run     # installs the Python packages, builds the cells and the sequencer, runs the whole macro at tt
+    make run     # installs the Python packages, builds the cells, layouts and sequencer, runs the whole macro at tt
     make test    # the tests
 
-`make run` wakes the macro at code 8 with its sequencer and prints the frequency (f_ghz), the lag of Q behind I (q_lag_deg), the buffer amplitudes (vout_i_mv, vout_q_mv) and the supply current (idd_ma). `.ci/run` builds from source, runs the tests, runs `signoff run` on every configuration in signoff/, prints the time of each simulation and then signoff/pending.
+`make run` wakes the macro at code 8 with its sequencer and prints the frequency (f_ghz), the lag of Q behind I (q_lag_deg), the buffer amplitudes (vout_i_mv, vout_q_mv) and the supply current (idd_ma). `.ci/run` builds from source, runs the tests, runs `signoff run` on every configuration directly in signoff/, prints the time of each simulation and then signoff/pending.
+
+Further make targets are listed below. Every one but make layout, which `make all` includes, runs outside CI, through the configurations in the subfolders of signoff/.
+
+| Target | Run |
+|---|---|
+| make layout | the drawn leaves from their Magic scripts, into build/layout |
+| make crossings | band and wake rows at five crossings of the corners |
+| make mismatch-200 | quadrature error over 200 mismatch samples at tt |
+| make device-voltages | peak device voltages during wake-up at ff_hot, ff_cold and ss_cold |
+| make mode-test, make mode-seeds | forced wrong-mode start and 20 noise seeds at tt |
+| make band-plot, make layout-plot | the band plot and the pictures of the drawn leaves in doc/plots |
 
 ## 3. Runtime
 
-The `.ci/run` above took 1141 s of wall time on this machine's 8 cores, within the 30 minute budget, while a `make mode-seeds` of three ngspice runs shared the machine. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under that load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
+The `.ci/run` above took 1462 s of wall time on this machine's 8 cores, within the 30 minute budget. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|
-| macro | 4 | 628 | 163 | wall |
-| band | 8 | 380 | 49 | CPU |
-| steps | 16 | 746 | 53 | CPU |
-| quad | 60 | 3596 | 85 | wall |
-| wake | 16 | 2199 | 146 | CPU |
-| pdown | 1 | 7 | 7 | wall |
-| tone (own) | 8 | 436 | 57 | CPU |
-| forced (own) | 8 | 418 | 56 | CPU |
+| macro | 4 | 792 | 219 | wall |
+| band | 8 | 455 | 59 | CPU |
+| steps | 16 | 949 | 64 | CPU |
+| quad | 60 | 4206 | 120 | wall |
+| wake | 16 | 2793 | 187 | CPU |
+| pdown | 1 | 8 | 8 | wall |
+| tone (own) | 10 | 857 | 90 | CPU |
+| forced (own) | 10 | 711 | 87 | CPU |
+| gm_pair_gm, tail_match, tune_fund (drawn leaves) | 36 | 13 | 1 | wall |
 
-The planted tuning-polarity fault reruns the macro at tt (109 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
+The planted tuning-polarity fault reruns the macro at tt (137 s), and the gm pair's layout fault reruns its LVS (2 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
 
 ## 4. Documents
 
@@ -72,6 +91,10 @@ The following documents describe the design and its checks.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | findings of the design reviews and of the review of the first landing, with their fixes and the runs that cover them |
+| doc/layout.md | the drawn leaves, their checks and the planted layout fault |
+| doc/crossings.md | the rows at the crossings of the corners |
+| doc/mismatch.md | the quadrature error over 200 mismatch samples |
+| doc/device_voltages.md | peak device voltages against the kit's ratings |
 | doc/failures.md | design failures met so far, with cause and fix |
 | doc/transformer.md | the transformer model and its block bench |
 | doc/tuning_pair.md | the tuning pair's lag network and the damping of the secondaries' common mode |

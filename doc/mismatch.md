@@ -1,0 +1,16 @@
+# Quadrature error over mismatch
+
+## 1. Runs
+
+The quadrature_error row of the specification holds the signed deviation from 90 degrees between the differential zero crossings, as the mean and three sigma over 30 mismatch samples at tt, codes 0 and 15, and CI runs it in signoff/enkwad.toml. `make mismatch-200` runs the same quad bench (benches/static.sp with benches/figures.py quad) over 200 samples with fixed seeds through signoff/mismatch/enkwad_mismatch.toml, outside CI, and holds both the 4 degree limit and the 2 degree stretch goal.
+
+## 2. Results
+
+The figures below come from `make mismatch-200` at commit 8bc6c06, with the gm pairs, tuning pairs and tail mirrors extracted from their layouts and the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics. signoff labels the run "schematic" for that reason. The 400 runs took 3090 s of wall time on the 8 cores.
+
+| Code | Mean (deg) | Sigma (deg) | Mean less three sigma (deg) | Mean plus three sigma (deg) | Limit | Stretch |
+|---|---|---|---|---|---|---|
+| 0 | 1.17 | 0.252 | 0.41 | 1.93 | met | met |
+| 15 | 0.27 | 0.061 | 0.08 | 0.45 | met | met |
+
+The worst figure is 1.93 degrees at code 0, within both the 4 degree limit and the 2 degree stretch goal, with no trim. The mean of 1.17 degrees at code 0 is systematic, and makes up most of the figure. Before the tail mirror's degeneration resistors were widened (doc/failures.md, entry 18), the 30-sample figure at code 0 was 3.90 degrees, set mostly by the I to Q tail mismatch.

@@ -25,7 +25,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - The kit's MIM moves +13.3 % and -12.4 % between corners, which put code 15 below 2.50 GHz at the slow corners.
      - Serious
      - tank_cap is 11 x 11 um, under 45 % of the tank. The band is budgeted with the kit's spread.
-     - code0_frequency and code15_frequency at the four corners. Code 0 is still above 2.38 GHz at tt and ff_hot (open).
+     - code0_frequency and code15_frequency at the four corners, and make crossings (doc/crossings.md). Code 0 is still above 2.38 GHz at ff_hot, 2.399 GHz on the drawn core (open).
    * - R3
      - Separate gate lines for the tails and the DAC give a relative noise of r = Itune / Icore of 6.1e-8 per root hertz and about -96.6 dBc/Hz at 1 MHz.
      - Serious
@@ -49,13 +49,13 @@ The plan was read before design work by reviewers who had no part in it, in thre
    * - R7
      - A running coupling lag of 15 degrees multiplies the amplitude by g = 1 + k r sin(theta), which narrows the band to about 2.32 GHz at code 15 at the slow corners.
      - Serious
-     - The running lag is the pairs' own. The series gate resistance is switched in only during acquisition.
-     - The band rows and code_step. doc/failures.md, entry 2, holds the scratch runs.
+     - The running lag is the pairs' own with a small series gate resistor, about 7 degrees on the drawn tuning pairs at tt, and the larger lag of the bridged capacitors is switched in only during acquisition. The drawn cell's wiring raised the running lag to 11 degrees at first, and the gate resistors were cut from 269 to 152 ohm to restore the band's top end (doc/failures.md, entry 20).
+     - The band rows and code_step on the extracted leaves, and benches/blocks/tune_lag.sp on the extracted tuning pair. doc/failures.md, entry 2, holds the first scratch runs.
    * - R8
      - With hard-limited pairs the Q-leading mode is stable where m sin(theta) < 1/3, so codes 0 to 3 keep a wrong start.
      - Serious
-     - During acquisition the DAC is forced to code 15 and the gate lag is switched in, so m sin(theta) is about 0.9.
-     - make mode-test (forced Q-leading start at codes 0, 8 and 15, tt), make mode-seeds, and forced_mode in signoff/enkwad_checks.toml at codes 0 and 15 at every corner.
+     - During acquisition the DAC is forced to code 15 and the gate lag is switched in (about 12 degrees on the drawn tuning pairs at tt), which leaves only the intended mode growing.
+     - make mode-test (forced Q-leading start at codes 0, 8 and 15, tt), make mode-seeds (0 wrong-mode starts of 60, extracted), and forced_mode in signoff/enkwad_checks.toml at codes 0 and 15 at every corner and at ss_cold_rclow.
    * - R9
      - A delay-and-gate enable filter passes a pulse just above its threshold as one too short to reset the flops.
      - Serious

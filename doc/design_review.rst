@@ -70,7 +70,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - The transformer model puts half of the 5.3 pF winding overlap at each end, which narrows the band and leaves a 3.8 GHz tone 10 dB below the carrier at ss_cold, code 15.
      - Serious
      - The model puts a sixth of the overlap at each end, the energy-equivalent share. The remaining tone came from a common-mode oscillation of the secondaries near 6.4 GHz, which a 50 ohm resistor in each secondary centre tap damps at every corner and crossing (doc/tuning_pair.md).
-     - single_tone in signoff/enkwad_checks.toml holds every other tone 30 dB below the carrier at codes 0 and 15 at every corner.
+     - single_tone in signoff/enkwad.toml holds every other tone 30 dB below the carrier at codes 0 and 15 at every corner, and single_tone_crossing in signoff/enkwad_checks.toml at the ss_cold_rclow crossing.
    * - R12
      - With enable high while vdd comes up, the power-down latch can start released with flops set.
      - Moderate
@@ -92,7 +92,7 @@ The first landing was run on a clean clone and at every corner on the schematic.
      - Covered by
    * - 0.1
      - The planted tuning-polarity fault was caught, but its pending row was still listed, so sign-off failed.
-     - The row is removed. The fault stays as a [[fault]] entry on quadrature_typical.
+     - The row is removed. The fault stays as a [[fault]] entry, now on code15_frequency, whose band runs are shorter than the macro run.
      - The faults check of signoff/enkwad.toml in .ci/run.
    * - 0.2
      - Every row held at all corners stopped before simulating, because the leaf cells had no schematic view in the configuration.
@@ -113,7 +113,7 @@ The first landing was run on a clean clone and at every corner on the schematic.
    * - 0.6
      - The transformer model put half of the overlap at each end, which narrowed the band and left a second tone at ss_cold, code 15.
      - The model uses a sixth at each end, the energy-equivalent share. The tone that remained, 16 dB down, is removed by damping the secondaries' common mode.
-     - single_tone in signoff/enkwad_checks.toml at the four corners, and in make crossings at the crossings (doc/crossings.md).
+     - single_tone in signoff/enkwad.toml at the four corners, single_tone_crossing in signoff/enkwad_checks.toml, and make crossings at the crossings (doc/crossings.md).
    * - 0.7
      - The meter accepted a pair that was not frequency-locked and an oscillation that stopped in its window.
      - The meter rejects a steady drift of the Q lag across the window and an oscillation whose crossings or swing do not reach the window's end.

@@ -10,7 +10,7 @@ Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler 
 
 ## 1. Results
 
-The table below gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the `signoff run` of .ci/run on a clean clone at commit d598a96 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff prints it as "schematic", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+The table below gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. Every figure comes from the `signoff run` of .ci/run on a clean clone at commit 01c3448 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff prints it as "schematic", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -36,13 +36,14 @@ The table below gives every row of the specification and the project's own rows 
 | flow_violations | 0 | none | | | not built, pending |
 | flow_setup_slack | at least 0 ns | none | | | not built, pending |
 | flow_hold_slack | at least 0 ns | none | | | not built, pending |
-| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | ss_cold, codes 0 and 15 at four corners and ss_cold_rclow | extracted | met |
+| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | ss_cold, codes 0 and 15 at four corners | extracted | met |
+| single_tone_crossing (own) | at least 30 dB below the carrier | 60.7 dB | ss_cold_rclow, codes 0 and 15 | extracted | met |
 | forced_mode (own) | 0 wrong-mode starts | 0 | four corners and ss_cold_rclow, codes 0 and 15 | extracted | met |
 | startup_gm (own, gm_pair) | at least 4.87 mS | 4.987 mS | ff_hot | drawn leaf | met |
 | steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | met |
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.007 % | tt, 30 samples | drawn leaf | met |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on quadrature_typical, a dummy gate on p in gm_pair's LVS) are caught. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on code15_frequency, a dummy gate on p in gm_pair's LVS) are caught. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
 
 ![band](doc/plots/band.png)
 
@@ -68,21 +69,21 @@ Further make targets are listed below. Every one but make layout, which `make al
 
 ## 3. Runtime
 
-The `.ci/run` above took 1462 s of wall time on this machine's 8 cores, within the 30 minute budget. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
+The `.ci/run` above took 1532 s of wall time on this machine's 8 cores, within the 30 minute budget. A run of the commit before, with the same circuits, took 1851 s during a slower spell of the machine, and its single-tone runs and macro-length fault run were then folded into the band bench. Its simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|
-| macro | 4 | 792 | 219 | wall |
-| band | 8 | 455 | 59 | CPU |
-| steps | 16 | 949 | 64 | CPU |
-| quad | 60 | 4206 | 120 | wall |
-| wake | 16 | 2793 | 187 | CPU |
-| pdown | 1 | 8 | 8 | wall |
-| tone (own) | 10 | 857 | 90 | CPU |
-| forced (own) | 10 | 711 | 87 | CPU |
+| macro | 4 | 1038 | 282 | wall |
+| band | 8 | 583 | 81 | CPU |
+| steps | 16 | 1208 | 85 | CPU |
+| quad | 60 | 4738 | 119 | wall |
+| wake | 16 | 3640 | 243 | CPU |
+| pdown | 1 | 4 | 4 | wall |
+| tone (own, ss_cold_rclow) | 2 | 148 | 75 | CPU |
+| forced (own) | 10 | 774 | 82 | CPU |
 | gm_pair_gm, tail_match, tune_fund (drawn leaves) | 36 | 13 | 1 | wall |
 
-The planted tuning-polarity fault reruns the macro at tt (137 s), and the gm pair's layout fault reruns its LVS (2 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
+The planted tuning-polarity fault reruns the band at the four corners (72 s), and the gm pair's layout fault reruns its LVS (2 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
 
 ## 4. Documents
 

@@ -31,4 +31,4 @@ Code 0 is above its limit wherever the capacitors are low, by up to 1.3 % at ff_
 
 ## 3. Earlier run
 
-The first crossing run, at commit 7910dd7 on the schematic before the leaves were drawn, put a 3.91 GHz tone 25.4 dB under the carrier at ss_cold_rclow, code 15, against the 30 dB of single_tone. With the drawn leaves and the smaller gate resistors it rose to 17 dB under the carrier. The 50 ohm secondary tap resistor of tune_pair now damps it (doc/failures.md, entry 21), and the table above shows it at least 57 dB down at every crossing. The case is kept as a corner of signoff/enkwad_checks.toml, so single_tone and forced_mode run there in CI.
+The first crossing run, at commit 7910dd7 on the schematic before the leaves were drawn, put a 3.91 GHz tone 25.4 dB under the carrier at ss_cold_rclow, code 15, against the 30 dB of single_tone. With the drawn leaves and the smaller gate resistors it rose to 17 dB under the carrier. The 50 ohm secondary tap resistor of tune_pair now damps it (doc/failures.md, entry 21), and the table above shows it at least 57 dB down at every crossing. The case is kept as a corner of signoff/enkwad_checks.toml, where single_tone_crossing and forced_mode run in CI.

@@ -46,7 +46,7 @@ The ss section keeps the poly resistors at their typical values. The kit path is
 
 ## 5. Results
 
-All figures below come from the schematic netlist (build/cells/tune_dac.spice, from `make cells`) in the two runs of Section 4, with the 2.85 um resistors and the 1.125 code units. The output currents per code are given in the following table. outq equals outi to every printed digit, since these runs have no mismatch.
+All figures below come from the schematic netlist (build/cells/tune_dac.spice, from `make cells`) in the two runs of Section 4 at the design of commit c286278, with the 2.85 um resistors and the 1.125 code units. The output currents per code are given in the following table. outq equals outi to every printed digit, since these runs have no mismatch.
 
 | Code | Nominal (mA) | tt, 1.8 V, 27 C (mA) | ss, 1.62 V, -40 C (mA) |
 |---|---|---|---|

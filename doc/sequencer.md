@@ -82,3 +82,4 @@ The make targets below build the views and run the benches from the project root
 | seq-cosim | benches/blocks/seq_cosim.sp, wake-up and power-down timing in d_cosim |
 | seq-glitch | benches/blocks/seq_glitch.sp at tt and at ss, one line a case and a failure count |
 | seq-leak | benches/blocks/seq_leak.sp, power-down current at ff, 1.98 V and 85 C |
+| seq-flow | benches/seq_flow.py, the stock OpenROAD flow into build/flow, with its violations and slack (doc/seq_flow.md) |

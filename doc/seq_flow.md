@@ -1,0 +1,106 @@
+# wake_seq in the stock OpenROAD flow
+
+## 1. Design
+
+The wake-up sequencer (rtl/wake_seq.sv, doc/sequencer.md) is taken through the stock OpenROAD flow of the kit's sky130hd platform, from RTL to a routed and filled layout. The flow is unchanged and is run from $FLOW_HOME with the design's own inputs in flow/wake_seq. benches/seq_flow.py runs the flow and then times the routed design at the slow and fast corners, one Liberty file to a session. It prints the routing violations and the worst setup and hold slack, which the rows flow_violations, flow_setup_slack and flow_hold_slack hold to zero or better.
+
+The flow's inputs are listed below.
+
+| File | Content |
+|---|---|
+| flow/wake_seq/config.mk | design, corners, floorplan and flow settings |
+| flow/wake_seq/constraint.sdc | clock, derates, port budgets, the asynchronous enable and the latch's loop cut |
+| flow/wake_seq/timing.tcl | OpenSTA session that times the routed design at one corner |
+
+## 2. Flow settings
+
+The settings that differ from the platform's defaults are given below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog file as it is, through its built-in read_slang |
+| ABC_CLOCK_PERIOD_IN_PS | 25000 | the stock rule would read the SDC's 25 ns as 25 ps |
+| CORNERS | slow fast | the flow repairs both corners, not the typical one alone |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60.lib | at 1.60 V the cold library is slower than ss_100C_1v60 |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | the fastest library |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.10 ns | repair aims above zero slack |
+| DIE_AREA, CORE_AREA | 50 x 50 um, core inset by 5 um | room for one met4 and one met5 strap of the stock grid |
+| BUFFER_PORTS_ARGS | -buffer_cell sky130_fd_sc_hd__buf_2 | the stock port buffer is clkdlybuf4s15_1, which adds 0.4 ns to the power-down path |
+| NUM_CORES | 2 | |
+
+Synthesis uses the typical Liberty file, as the platform sets it. Every later stage loads the slow and fast files together.
+
+## 3. Constraints
+
+The clock is 40 MHz (25 ns) on clk, with 0.20 ns of setup and 0.05 ns of hold uncertainty. A derate of 0.95 early and 1.05 late applies to cells and nets at both corners. It is set in the SDC, so every stage of the flow reads it, and the script fails if the flow's final SDC has lost it. Every input is driven by a buf_2, and every output carries 10 fF for the interface buffer and its wire.
+
+The port constraints are listed below.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | clock, propagated after the tree is built | |
+| code[3:0] | input delay 5 ns max, 0 ns min | a static pin, timed as if a register on clk drove it |
+| core_en, acquire, ready | output delay 15 ns max, 0 ns min | the analog switches get at least 10 ns of each cycle |
+| tune[3:0] | output delay 15 ns max, 0 ns min | as for core_en |
+| enable | input delay 0 ns, then the bounds below | asynchronous |
+| bias_en, bias_off | output delay 0 ns, then a 2 ns bound from enable | driven by the latch only |
+
+The path from code to tune passes only the OR with acquire and two port buffers, so it is timed as a normal clocked path through the 5 ns left between the port budgets. Its hold check against the output's 0 ns minimum sets the worst hold slack of the design.
+
+enable has no clock of its own, so its zero delays only give its paths a start and an end. Each path is bounded as shown below, with the hold and removal checks from enable removed.
+
+| From | To | Bound | Reason |
+|---|---|---|---|
+| enable | D of sync[0] | 5 ns, clock latency ignored | keeps the synchronizer's two-flop latency |
+| enable | RESET_B of every flop | 2 ns, clock latency ignored | power-down reaches every flop at once |
+| enable | bias_en, bias_off | 2 ns | power-down reaches the bias switches at once |
+
+## 4. Power-down latch and reset
+
+The latch is a loop of two gates after synthesis. A nand2 (the set gate) takes enable and drives power_down, and an o21ai (the hold gate) takes power_down and any_set and drives the nand2's other input. The SDC finds the set gate from the enable net, through any buffers, and disables the arc from its hold input to its output. OpenSTA would cut the same arc by itself on this netlist, but the cut is written down so that it does not move with the netlist. The script fails if the timer cuts any loop at an arc that the SDC did not disable.
+
+The same arc also ends the path from the flops through any_set into the latch. That path reaches power_down only while power_down is high, and then every flop is held in reset, so no clock edge launches it. The flops' RESET_B to Q arcs stay disabled, as OpenSTA disables them by default, so the fall of the outputs during power-down is not timed here. That fall is held by `make seq-cosim` and `make seq-glitch` (doc/sequencer.md, Sections 3 and 4).
+
+No recovery or removal check against clk is made. Enable releases the reset at any time, so the reset paths get the 2 ns bound instead of a recovery check, and no removal check. At release every flop except sync[0] has its reset value on D, because the chain and the acquire flag are still cleared. A recovery miss therefore cannot change them. sync[0] samples enable, and sync[1] resolves it as it resolves any other sample of enable.
+
+At each corner the script also requires check_setup to be clean apart from the latch's loop, so an unconstrained endpoint, a port without a delay or an unclocked register fails the run.
+
+## 5. Results
+
+The figures below come from `signoff sim signoff/enkwad.toml seq_flow --out /tmp/h_flow/run1` at commit b51d459. They are timed on the routed layout with the parasitics that the flow extracts with OpenRCX (6_final.spef), at each corner in its own OpenSTA session.
+
+| Figure | Slow | Fast | Worst | Limit |
+|---|---|---|---|---|
+| setup_slack_ns | 0.970 | 1.530 | 0.970 | at least 0 |
+| hold_slack_ns | 0.464 | 0.132 | 0.132 | at least 0 |
+
+The worst setup path runs from enable to bias_en at the slow corner, 0.83 ns against the 2 ns bound less the setup uncertainty. The worst register-to-register setup slack is over 23 ns. The worst hold path runs from code[2] to tune[2] at the fast corner. The flow found no setup or hold violation to repair.
+
+The violation count is the sum of the reports below. The script fails if any of them is missing or unreadable.
+
+| Count | Report | Value |
+|---|---|---|
+| route_drc_violations | detailed router's 5_route_drc.rpt, checked against its drc_errors metric | 0 |
+| antenna_violations | check_antennas after detailed routing, violating nets | 0 |
+| electrical_violations | max slew, capacitance and fanout in the final report | 0 |
+| violations | sum | 0 |
+
+The run took 48 s of wall time and 56 s of CPU (47 s user, 9 s system) with two threads. KLayout DRC and LVS of the flow's GDS were not run.
+
+## 6. Cells and area
+
+Synthesis gives 18 cells of 259.0 um^2, against the budget of 25. The flow's version differs from the project's own synthesis (scripts/seq_synth.tcl) in drive strengths only (or2_1, inv_1, o21ai_1 in place of or2_0, clkinv_1, o21ai_0). The routed layout contains the cells below.
+
+| Cells | Count | Area (um^2) |
+|---|---|---|
+| logic from synthesis (8 dfrtp_1, 2 or4_1, 4 or2_1, nand2_1, o21ai_1, nor2b_1, inv_1) | 18 | 259.0 |
+| port buffers (buf_2) and one reset buffer (buf_4) | 15 | 77.6 |
+| clock tree (clkbuf_8) | 3 | 41.3 |
+| tap cells | 16 | 20.0 |
+| total without fill | 52 | 397.9 |
+
+The core is 39.6 x 38.1 um (1506 um^2) in a 50 x 50 um die, at 26 % utilization.
+
+## 7. Running
+
+`make seq-flow` runs the same script into build/flow. Under signoff it works in $SIGNOFF_DIR/flow. The script removes its run folder first, runs `make finish` of the stock flow with WORK_HOME there, and writes the flow's log to flow.log and each corner's reports to timing/slow and timing/fast. It exits non-zero if a stage fails, a report is missing or a figure can't be read.

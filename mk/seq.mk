@@ -11,7 +11,7 @@ SEQ_RTL     := rtl/wake_seq.sv
 SEQ_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_CORNERS := tt ss
 
-.PHONY: seq seq-lint seq-cosim seq-glitch seq-leak
+.PHONY: seq seq-lint seq-rtl seq-cosim seq-glitch seq-leak
 all: seq
 
 seq: $(SEQ_BUILD)/wake_seq.vvp $(SEQ_BUILD)/wake_seq_cells.spice
@@ -52,6 +52,9 @@ seq-lint: $(SEQ_RTL)
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+
+seq-rtl: $(SEQ_RTL)
+	$(PYTHON) benches/seq_rtl.py $(SEQ_BUILD)/rtl
 
 seq-cosim: $(SEQ_BUILD)/wake_seq.vvp
 	$(NGSPICE) -b benches/blocks/seq_cosim.sp 2>&1 | grep -E '^[a-z_0-9]+ = '

@@ -10,7 +10,7 @@ module wake_seq_tb;
     // Expected sequence
     // ---------------------------------------------------------------------------
 
-    // Cycle counts are rising clock edges from enable, with the synchronizer's two
+    // Rising clock edges from enable, the synchronizer's two included
     localparam int  SYNC_CYCLES    = 2;
     localparam int  CORE_STAGE     = 2;
     localparam int  READY_STAGE    = 5;

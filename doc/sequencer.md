@@ -71,7 +71,51 @@ All 24 cases pass, and every reset lasts at least 0.84 ns at tt and 1.53 ns at s
 
 `make seq-leak` gives 3.2 nA from vdd for the sequencer's cells (idd_na = 3.17) at ff, 1.98 V and 85 C, with enable low and the clock stopped low. The figure is the average of a transient from 100 to 200 ns on the kit cells at transistor level (schematic view). The budget is 1 uA for the sequencer and the interface cells. Note that the kit's cell netlists give no junction areas, so junction leakage is left out. The Liberty tables give 0.33 uW (about 0.17 uA) for the same cells at ff, 100 C and 1.95 V, which is also within the budget.
 
-## 6. Build and benches
+## 6. RTL testbench and reset test
+
+### 6.1 Testbench
+
+tb/wake_seq_tb.sv is a self-checking testbench for Icarus Verilog (`-g2012`) around the RTL with its default ACQUIRE_CYCLES. It drives a 40 MHz clock and moves enable and code at least 0.1 ns away from every clock edge. The outputs are read 1 ps after each input event, so no read races an edge. A reference model in the testbench counts the rising edges seen with enable high since enable was last low, and all nine output bits are compared with it after every input event. The model follows the wake-up table of the enkwad architecture (Section 6). core_en and acquire rise at edge 4, acquire falls at edge 5 and ready rises at edge 7. These are the two synchronizer cycles plus CORE_STAGE (2), plus CORE_STAGE and ACQUIRE_CYCLES (1), and plus READY_STAGE (5). tune is 15 during acquire and equals code otherwise, in power-down too.
+
+The directed checks below are made on top of the model. Windows in ns are checked wherever the clock runs through the whole wake-up, and edge counts are checked in every case.
+
+| Group | Cases | Checked |
+|---|---|---|
+| Wake-up | enable 1 ns before and 1 ns after a rising edge | bias_en at once, core_en and acquire rising at edge 4 and 75 to 100 ns, acquire falling at edge 5 and 100 to 125 ns, ready at edge 7 and 150 to 175 ns, each once |
+| Power-down | codes 0 to 15 | every output at its power-down value, tune equal to code |
+| Enable low in each state | 0 to 9 edges after enable, 1 ns and 13 ns after an edge | power-down 1 ps later with no clock edge between, then a complete wake-up |
+| Glitches while running | 11 widths from 0.1 to 110 ns, 4 phases from 0.7 to 23.6 ns after an edge | either no output moves, or power-down during the pulse and a complete wake-up from its end |
+| Glitches in the wake-up | 4 widths from 0.1 to 63.3 ns, 4 phases, after edges 1, 3 and 5 | as for glitches while running |
+| Clock stopped | after edges 1 to 7 (low after odd edges, high after even ones), and while running, low and high | outputs held for 300 ns, enable low still powering down at once, the sequence resuming at the right edge when the clock restarts |
+| Code pins | 16 codes while running, 16 changes within one acquisition at each enable phase | tune following code after acquisition and held at 15 during it |
+
+Because the RTL has no delays, every low pulse of enable sets the latch, and every glitch case takes the reset path. The latch threshold of the kit cells is covered by Section 4. The testbench prints `failures = N` from its final block only and adds a failure there if the last test was not reached, so a run that stops early cannot pass. A watchdog ends the run at 100 us, against the 54.5 us that the tests take.
+
+### 6.2 Reset test
+
+The power-down latch has no start state of its own, so enable must be low while vdd comes up (Design review of the plan, R12). tb/wake_seq_reset_tb.sv starts a separate sequencer for each power-up case below. Every net starts at X as in Icarus, the drivers start at time 0 with code 4'b1010, and the nine output bits of each case are read at 300 ns. The cases with enable high at power-up are the known limitation of R12. They are printed, but no row judges them.
+
+| Case | Unknown output bits | Judged |
+|---|---|---|
+| enable low, clock running | 0 | yes |
+| enable low, clock stopped low | 0 | yes |
+| enable low, clock stopped high | 0 | yes |
+| enable high, clock running | 2 (bias_en, bias_off) | no |
+| enable high, clock stopped low | 7 (all but tune[1] and tune[3]) | no |
+
+### 6.3 Results
+
+The figures below come from `signoff sim signoff/enkwad.toml seq_rtl` at commit f720389, on the RTL. The seq_rtl bench (benches/seq_rtl.py) compiles both testbenches into the run folder and runs them with vvp in 0.3 s of CPU. `make seq-rtl` runs the same script into build/seq/rtl.
+
+| Figure | Value | Row |
+|---|---|---|
+| failures | 0 of 7113 checks | sequencer_bench, at most 0 |
+| unknown_outputs | 0 | sequencer_reset, at most 0 |
+| unknown_outputs_enable_high | 9 | none |
+
+The planted fault tests/faults/seq_ready_early.patch sets READY_STAGE to 4. With it the testbench reports 546 failures, every one of them on ready, which then rises at edge 6 (126 ns after enable in the early phase). The same count came from a patched copy through benches/seq_rtl.py and from the fault's own run under `signoff run signoff/enkwad.toml --only faults`, in which sequencer_bench read 546 at tt. That run was stopped during its clean reference run of every row, so the faults check gave no verdict.
+
+## 7. Build and benches
 
 The make targets below build the views and run the benches from the project root.
 
@@ -79,6 +123,7 @@ The make targets below build the views and run the benches from the project root
 |---|---|
 | seq | build/seq/wake_seq.vvp for d_cosim, and build/seq/wake_seq_cells.spice from Yosys |
 | seq-lint | Icarus and Yosys lint, failing on any warning other than the latch loops |
+| seq-rtl | benches/seq_rtl.py, the Icarus testbench and reset test of Section 6 |
 | seq-cosim | benches/blocks/seq_cosim.sp, wake-up and power-down timing in d_cosim |
 | seq-glitch | benches/blocks/seq_glitch.sp at tt and at ss, one line a case and a failure count |
 | seq-leak | benches/blocks/seq_leak.sp, power-down current at ff, 1.98 V and 85 C |

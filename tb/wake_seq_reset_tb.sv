@@ -21,12 +21,12 @@ module wake_seq_reset_tb;
     // Stimulus, every net X until its driver starts at time 0
     // ---------------------------------------------------------------------------
 
-    logic            clk_running;
-    logic            clk_low;
-    logic            clk_high;
-    logic            enable_low;
-    logic            enable_high;
-    logic [3:0]      code;
+    logic             clk_running;
+    logic             clk_low;
+    logic             clk_high;
+    logic             enable_low;
+    logic             enable_high;
+    logic [3:0]       code;
     logic [CASES-1:0] clk;
     logic [CASES-1:0] enable;
 

@@ -5,7 +5,7 @@
 PYTHON_EXE   ?= python3
 BAND_CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: band-plot layout-plot
+.PHONY: band-plot layout-plot run-plots
 band-plot: all
 	for corner in $(BAND_CORNERS); do \
 	    $(SIGNOFF) sim signoff/enkwad.toml steps --corner $$corner --out $(BUILD)/band/$$corner || exit 1; \
@@ -15,3 +15,8 @@ band-plot: all
 # KLayout's Python module draws the pictures
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) --out doc/plots
+
+# quadrature error and wake-up from the last signoff run of signoff/enkwad.toml
+RUN ?= (signoff run)
+run-plots:
+	$(PYTHON) scripts/plot_runs.py $(BUILD)/signoff/enkwad/spec --out doc/plots --run "$(RUN)"

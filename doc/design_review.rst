@@ -45,7 +45,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
      - A 0.4 ns low pulse of enable fires the power-down switches but is shorter than the flops' reset width, so ready stays high.
      - Minor
      - Enable is filtered before the switches and the flops, and the latch of R9 holds reset.
-     - make seq-glitch (kit cells as transistors, tt and ss). The sequencer's self-checking bench is not built yet (open).
+     - make seq-glitch (kit cells as transistors, tt and ss), and sequencer_bench, whose Icarus testbench sends low pulses of enable from 0.1 to 110 ns at several phases and requires either no change or a full reset and a new wake-up.
    * - R7
      - A running coupling lag of 15 degrees multiplies the amplitude by g = 1 + k r sin(theta), which narrows the band to about 2.32 GHz at code 15 at the slow corners.
      - Serious
@@ -74,8 +74,8 @@ The plan was read before design work by reviewers who had no part in it, in thre
    * - R12
      - With enable high while vdd comes up, the power-down latch can start released with flops set.
      - Moderate
-     - Enable must be low while vdd comes up (doc/sequencer.md).
-     - The reset test in Icarus (not built, open).
+     - Enable must be low while vdd comes up, as the datasheet's port table states (doc/datasheet.md, doc/sequencer.md).
+     - sequencer_reset, the Icarus reset test, which starts with enable low while every net is unknown and counts the unknown output bits after reset (0). With enable high from the start it prints 9 unknown bits for information, and no row judges that case.
 
 2. Review of the first landing
 ==============================

@@ -1,0 +1,120 @@
+bias line, tails and DAC of enkwad, currents and the noise of their ratio
+
+* ==============================================================================
+* model_dac.sp  tail and DAC currents and the relative noise of r
+* ==============================================================================
+* One bias_dist feeds the tail mirror and a DAC at each of codes 0, 5, 10
+* and 15 on its gate line. Zero-volt sources sense each output on its way to
+* a pair at its DC level. rel_C is ln(Itune) - ln(Icore) at code C, so its
+* .noise at 1 MHz is the relative noise of r, in which the gate line's noise
+* cancels. The 1 nA inside each logarithm keeps it defined while the
+* operating point is sought.
+
+.include $ROOT/benches/fixture.spice
+
+.param code   = 0
+.param c_gate = 100f
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and static enables
+* ------------------------------------------------------------------------------
+
+vsupply vdd        0 {vdd}
+vref    ref_supply 0 {vdd}
+xref    ibias ref_supply 0 ref_sink
+
+vbias_en  bias_en  0 {vdd}
+vbias_off bias_off 0 0
+vcore_en  core_en  0 {vdd}
+vacquire  acquire  0 0
+
+xbias      ibias bias_en bias_off ngate vdd 0 bias_dist
+cgate_line ngate 0 {c_gate}
+
+* ------------------------------------------------------------------------------
+* Tails into gm pairs
+* ------------------------------------------------------------------------------
+
+xtail       ngate core_en taili tailq 0 tail_mirror
+vsense_core core_tail taili 0
+xgm_i       vdd vdd core_tail 0 gm_pair
+xgm_q       vdd vdd tailq 0 gm_pair
+
+* ------------------------------------------------------------------------------
+* DAC outputs into tuning pairs
+* ------------------------------------------------------------------------------
+
+.subckt dac_load vdd ngate core_en acquire sense code=0
+vbit0  bit0 0 {vdd * (code % 2)}
+vbit1  bit1 0 {vdd * (floor(code / 2) % 2)}
+vbit2  bit2 0 {vdd * (floor(code / 4) % 2)}
+vbit3  bit3 0 {vdd * (floor(code / 8) % 2)}
+xdac   vdd 0 ngate core_en bit0 bit1 bit2 bit3 outi outq tune_dac
+vsense pair_tail outi 0
+xpairi vdd vdd tapi tapi tapi pair_tail acquire vdd 0 tune_pair
+xpairq vdd vdd tapq tapq tapq outq acquire vdd 0 tune_pair
+bsense sense 0 v = i(vsense)
+.ends dac_load
+
+xcode0  vdd ngate core_en acquire sense0  dac_load code=0
+xcode5  vdd ngate core_en acquire sense5  dac_load code=5
+xcode10 vdd ngate core_en acquire sense10 dac_load code=10
+xcode15 vdd ngate core_en acquire sense15 dac_load code=15
+
+brel0  rel0  0 v = ln(abs(v(sense0)) + 1n) - ln(abs(i(vsense_core)) + 1n)
+brel5  rel5  0 v = ln(abs(v(sense5)) + 1n) - ln(abs(i(vsense_core)) + 1n)
+brel10 rel10 0 v = ln(abs(v(sense10)) + 1n) - ln(abs(i(vsense_core)) + 1n)
+brel15 rel15 0 v = ln(abs(v(sense15)) + 1n) - ln(abs(i(vsense_core)) + 1n)
+
+* input of the .noise runs, apart from the circuit
+vinput input 0 dc 0 ac 1
+rinput input 0 1k
+
+* ------------------------------------------------------------------------------
+* Poly noise check
+* ------------------------------------------------------------------------------
+
+* A lone kit poly resistor, whose .noise current must equal sqrt(4kT/R)
+xpoly  poly 0 0 sky130_fd_pr__res_high_po_2p85 L=6.66
+ipoly  0 poly dc 1u ac 1
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* A failed operating point falls back to a transient one without an error,
+* so every current is checked against its range
+op
+let icore = i(vsense_core)
+let sane  = (icore gt 0.5m) and (icore lt 2m)
+echo "icore_a = $&icore"
+foreach code 0 5 10 15
+  let itune = v(sense{$code})
+  let sane  = sane and (itune gt 0.3m) and (itune lt 8m)
+  echo "itune{$code}_a = $&itune"
+end
+let poly_ohm = v(poly) / 1u
+echo "poly_ohm = $&poly_ohm"
+echo "op_sane = $&sane"
+
+
+* ------------------------------------------------------------------------------
+* Relative noise of r at 1 MHz
+* ------------------------------------------------------------------------------
+
+foreach code 0 5 10 15
+  noise v(rel{$code}) vinput lin 1 1meg 1meg
+  let density = onoise_spectrum
+  echo "r_noise{$code}_rthz = $&density"
+end
+
+* The bench's caller compares this with sqrt(4kT/R) at the corner's temperature
+noise v(poly) ipoly lin 1 1meg 1meg
+let density = inoise_spectrum
+echo "poly_noise_a_rthz = $&density"
+.endc
+
+.end

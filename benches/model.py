@@ -1,0 +1,317 @@
+# ==============================================================================
+# model.py  block benches, the model and the macro at four codes
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from benches.figures import emit                                    # noqa: E402
+from benches.sweep import STATIC, replace_once, simulate, write_deck  # noqa: E402
+from enkwad import model                                            # noqa: E402
+from enkwad.measure import MeasureError, measure, read_waveform     # noqa: E402
+
+BLOCKS = ROOT / "benches" / "blocks"
+CORE   = ROOT / "netlist" / "enkwad_core.spice"
+JOBS   = 4
+CODES  = [0, 5, 10, 15]
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+SWINGS      = [0.5, 0.75, 1.0, 1.25]     # V peak across the tank
+FREQUENCIES = [2.2e9, 2.75e9]            # Hz
+OFFSET      = 1e6                        # Hz
+
+# Acquisition ends at 40 ns. The window of 46 to 58 ns reads within 0.001 %
+# of the band bench's 55 to 80 ns at tt, codes 0 and 15 (doc/model.md).
+MACRO_STOP   = "58n"
+MACRO_WINDOW = (46e-9, 58e-9)
+
+BOLTZMANN = 1.380649e-23
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def figures_of(folder):
+    """name = number lines of a block deck's log, every value a number."""
+    text = (folder / "run.log").read_text(errors="replace")
+    values = {}
+    for name, value in re.findall(r"^(\w+) = (.*)$", text, re.M):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{folder.name}: {name} is not a number ({value.strip()!r})") from None
+    return values
+
+
+def need(values, folder, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{folder.name}: no {', '.join(missing)} in run.log")
+    return [values[name] for name in names]
+
+
+def run_all(jobs):
+    """jobs maps a folder to the file its run must leave. Any failure stops
+    the bench."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        ran = dict(zip(jobs, pool.map(lambda item: simulate(*item), jobs.items())))
+    failed = [folder for folder, done in ran.items() if not done]
+    if failed:
+        raise BenchError("ngspice failed in " + ", ".join(str(folder / "run.log") for folder in failed))
+
+
+def routing():
+    """Wire loads of the core's estimated routing, from the netlist itself."""
+    text = CORE.read_text()
+    loads = {}
+    for name in ("cdrive_ip", "csec_is1", "cgate_line"):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", text, re.M)
+        if not found:
+            raise BenchError(f"{CORE.name} has no {name}")
+        loads[name] = found.group(1)
+    return {"c_drive": loads["cdrive_ip"], "c_sec": loads["csec_is1"], "c_gate": loads["cgate_line"]}
+
+
+# ------------------------------------------------------------------------------
+# Block benches
+# ------------------------------------------------------------------------------
+
+def tank_table(folder):
+    values = figures_of(folder)
+    if need(values, folder, "op_sane")[0] != 1:
+        raise BenchError(f"{folder.name}: operating point out of range")
+    data = np.loadtxt(folder / "tank.txt", skiprows=1)
+    frequency = data[:, 0]
+    omega = 2 * np.pi * frequency
+    z_pp, z_w, z_ps = (data[:, 1] + 1j * data[:, 2], data[:, 5] + 1j * data[:, 6],
+                       data[:, 7] + 1j * data[:, 8])
+    inductance = z_w.imag / omega
+
+    # the tank is the bare winding in parallel with C and G, and the secondary
+    # current reaches it as H = Z_ps / Z_pp, which is k Z_w / (j w Lp) alone
+    rest = 1 / z_pp - 1 / z_w
+    coupling = (z_ps / z_pp) * z_w / (1j * omega * inductance)
+    return {
+        "frequency_hz":       frequency.tolist(),
+        "inductance_h":       inductance.tolist(),
+        "series_ohm":         z_w.real.tolist(),
+        "capacitance_f":      (rest.imag / omega).tolist(),
+        "conductance_s":      rest.real.tolist(),
+        "coupling":           np.abs(coupling).tolist(),
+        "coupling_phase_deg": np.degrees(np.angle(coupling)).tolist(),
+    }
+
+
+def stray_coupling(folder):
+    """k' of the bare transformer pair, from the I primary driven."""
+    data = np.loadtxt(folder / "tank.txt", skiprows=1)
+    return float(np.median(data[:, 11] / data[:, 12]))
+
+
+def phasor(values, folder, name):
+    real, imaginary = need(values, folder, f"{name}_re", f"{name}_im")
+    return complex(real, imaginary)
+
+
+def pair_tables(folders):
+    shape = (len(SWINGS), len(FREQUENCIES))
+    core_re, core_im = np.zeros(shape), np.zeros(shape)
+    codes = {code: {key: np.zeros(shape) for key in model.CODE_KEYS} for code in CODES}
+    for (row, column), folder in folders.items():
+        values = figures_of(folder)
+        drive = phasor(values, folder, "drive")
+        if abs(drive / SWINGS[row] - 1) > 1e-3:
+            raise BenchError(f"{folder.name}: drive phasor {drive:.4g} is not the swing")
+        core = phasor(values, folder, "gm") / drive
+        core_re[row, column], core_im[row, column] = core.real, core.imag
+        for code in CODES:
+            tune = phasor(values, folder, f"pair{code}") / drive
+            gate = phasor(values, folder, f"gate{code}") / drive
+            codes[code]["tune_re_s"][row, column] = tune.real
+            codes[code]["tune_im_s"][row, column] = tune.imag
+            codes[code]["gate_re_s"][row, column] = gate.real
+            codes[code]["gate_im_s"][row, column] = gate.imag
+    return {
+        "swing_v":      SWINGS,
+        "frequency_hz": FREQUENCIES,
+        "core_re_s":    core_re.tolist(),
+        "core_im_s":    core_im.tolist(),
+        "codes":        {str(code): {key: grid.tolist() for key, grid in table.items()}
+                         for code, table in codes.items()},
+    }
+
+
+def dac_table(folder, temp_c):
+    values = figures_of(folder)
+    if need(values, folder, "op_sane")[0] != 1:
+        raise BenchError(f"{folder.name}: operating point out of range")
+    ohm, density = need(values, folder, "poly_ohm", "poly_noise_a_rthz")
+    expected = math.sqrt(4 * BOLTZMANN * (temp_c + model.KELVIN) / ohm)
+    if abs(density / expected - 1) > 0.05:
+        raise BenchError(f"{folder.name}: the poly resistor's noise is {density / expected:.3f} "
+                         f"of sqrt(4kT/R)")
+    icore = need(values, folder, "icore_a")[0]
+    return ({"codes": CODES, "icore_a": icore,
+             "itune_a": need(values, folder, *[f"itune{code}_a" for code in CODES])},
+            need(values, folder, *[f"r_noise{code}_rthz" for code in CODES]))
+
+
+def noise_factor(folder, point, temp_c):
+    """Total noise current across the tank, the gm pair's weighted by the
+    square of the phase sensitivity, over 4kT r_p C / Lp."""
+    values = figures_of(folder)
+    if need(values, folder, "op_sane")[0] != 1:
+        raise BenchError(f"{folder.name}: operating point out of range")
+    tank = need(values, folder, "tank_total_a2")[0]
+    phases = np.array(need(values, folder, *[f"pair_phase{step}_rad" for step in range(8)]))
+    pair = np.array(need(values, folder, *[f"pair_phase{step}_a2" for step in range(8)]))
+
+    # the phase of a cosine swing responds as sin, whose mean square is 1/2
+    pair_effective = np.mean(pair * np.sin(phases) ** 2) / 0.5
+    loss = point.series * point.capacitance / point.inductance
+    return (tank + pair_effective) / (4 * BOLTZMANN * (temp_c + model.KELVIN) * loss)
+
+
+# ------------------------------------------------------------------------------
+# Macro
+# ------------------------------------------------------------------------------
+
+def macro_deck(folder):
+    text = STATIC.read_text()
+    text = replace_once(text, "tran 5p 80n 0 5p", f"tran 5p {MACRO_STOP} 0 5p")
+    text = replace_once(text, "The meter reads 55 to 80 ns.", "The model bench reads 46 to 58 ns.")
+    path = folder / "static_short.sp"
+    path.write_text(text)
+    return path
+
+
+def macro_frequency(folder):
+    time, i, q = read_waveform(folder / "static.txt", "vi", "vq")
+    result = measure(time, i, q, *MACRO_WINDOW)
+    if result.q_lag_deg < 0:
+        raise BenchError(f"{folder.name}: Q leads I, the macro runs in the wrong mode")
+    return result.frequency
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("model.py: SIGNOFF_HEADER and SIGNOFF_NETLIST are needed", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        print("model.py: SIGNOFF_TEMP is not set to a number", file=sys.stderr)
+        return 2
+
+    try:
+        return bench(folder, header, netlist, corner, temp_c)
+    except (BenchError, model.ModelError, MeasureError, OSError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+
+
+def bench(folder, header, netlist, corner, temp_c):
+    loads = routing()
+
+    # transistor runs, the macro first since it is the longest
+    jobs, macro = {}, {}
+    short = macro_deck(folder)
+    for code in CODES:
+        macro[code] = folder / f"macro_code{code}"
+        write_deck(macro[code], code, header, netlist, deck=short)
+        jobs[macro[code]] = "static.txt"
+    tank = folder / "tank"
+    write_deck(tank, 0, header, netlist, deck=BLOCKS / "model_tank.sp",
+               params={"c_drive": loads["c_drive"], "c_sec": loads["c_sec"]})
+    jobs[tank] = "tank.txt"
+    dac = folder / "dac"
+    write_deck(dac, 0, header, netlist, deck=BLOCKS / "model_dac.sp",
+               params={"c_gate": loads["c_gate"]})
+    jobs[dac] = "run.log"
+    pairs = {}
+    for row, swing in enumerate(SWINGS):
+        for column, frequency in enumerate(FREQUENCIES):
+            pairs[row, column] = folder / f"pairs_{row}_{column}"
+            write_deck(pairs[row, column], 0, header, netlist, deck=BLOCKS / "model_pairs.sp",
+                       params={"swing": swing, "freq": frequency, "c_sec": loads["c_sec"]})
+            jobs[pairs[row, column]] = "run.log"
+    run_all(jobs)
+
+    # parameters, then the operating points that size the noise runs
+    dac_currents, r_noise = dac_table(dac, temp_c)
+    data = {"corner": corner, "temp_c": temp_c, "tank": tank_table(tank),
+            "pairs": pair_tables(pairs), "dac": dac_currents,
+            "noise": {"codes": [], "factor": [], "r_relative_rthz": []},
+            "stray_coupling": stray_coupling(tank)}
+    parameters = model.parse(data, "block benches")
+    points = {code: model.operating(parameters, code) for code in CODES}
+
+    noise = {}
+    for code in CODES:
+        noise[code] = folder / f"noise_code{code}"
+        write_deck(noise[code], code, header, netlist, deck=BLOCKS / "model_noise.sp",
+                   params={"swing": points[code].amplitude, "freq": points[code].frequency,
+                           "c_drive": loads["c_drive"], "c_sec": loads["c_sec"]})
+    run_all({path: "run.log" for path in noise.values()})
+    data["noise"] = {"codes": CODES,
+                     "factor": [noise_factor(noise[code], points[code], temp_c) for code in CODES],
+                     "r_relative_rthz": r_noise}
+
+    path = folder / "model_parameters.json"
+    model.save(path, data)
+    parameters = model.load(path)
+
+    # model and macro
+    results = {code: model.figures(parameters, code, OFFSET) for code in CODES}
+    f_macro = {code: macro_frequency(macro[code]) for code in CODES}
+    f_model = {code: results[code].point.frequency for code in CODES}
+    for code in CODES:
+        result = results[code]
+        emit(f"f_model_code{code}_ghz", f_model[code] * 1e-9, 5)
+        emit(f"f_macro_code{code}_ghz", f_macro[code] * 1e-9, 5)
+        emit(f"amp_model_code{code}_v", result.point.amplitude, 4)
+        emit(f"r_code{code}", result.point.ratio, 4)
+        emit(f"lag_code{code}_deg", math.degrees(result.point.lag), 2)
+        emit(f"noise_factor_code{code}", data["noise"]["factor"][CODES.index(code)], 3)
+        emit(f"pn_tank_code{code}_dbc", result.pn_tank_dbc, 2)
+        emit(f"pn_r_code{code}_dbc", result.pn_control_dbc, 2)
+        emit(f"pn_code{code}_dbc", result.pn_dbc, 2)
+        emit(f"stray_error_code{code}_deg", result.stray_error_deg, 3)
+    error, _ = model.worst_error(f_model, f_macro)
+    worst, _ = model.worst_noise({code: results[code].pn_dbc for code in CODES})
+    emit("f_err_pct", error, 3)
+    emit("pn_1mhz_dbc", worst, 2)
+    cpu = sum(float((path / "cpu_seconds").read_text()) for path in [*jobs, *noise.values()])
+    emit("cpu_s", cpu, 1)
+    print("Phase noise is a model estimate from transistor .noise, not a simulation of the oscillator.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,9 +28,9 @@ The table below gives every row of the specification and the project's own rows 
 | buffer_amplitude | at least 400 mV | 493.2 mV | ss_cold | extracted | met |
 | supply_current | at most 19 mA | 11.98 mA | tt, code 8 | extracted | met |
 | powerdown_current | at most 5 uA | 0.458 uA | ff_hot | extracted | met |
-| model_frequency | at most 2 % | none | | | model not built, pending |
-| phase_noise | at most -100 dBc/Hz | none | | | model not built, pending |
-| phase_noise_stretch | at most -110 dBc/Hz | none | | | model not built |
+| model_frequency | at most 2 % | 1.052 % | ss_cold, code 15 (tt 0.778, ss_hot 0.497, ff_hot 0.415), codes 0, 5, 10, 15 | model against extracted | met (model bench at commit a4db0a8, doc/model.md) |
+| phase_noise | at most -100 dBc/Hz | -100.8 dBc/Hz | ff_hot, code 15 (tt -102.2, ss_cold -102.4, ss_hot -103.4) | model, from transistor .noise | met (model bench at commit a4db0a8) |
+| phase_noise_stretch | at most -110 dBc/Hz | -100.8 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | stretch goal not met |
 | sequencer_bench | 0 failures | none | | | not built, pending |
 | sequencer_reset | 0 unknown outputs | none | | | not built, pending |
 | flow_violations | 0 | none | | | not built, pending |
@@ -43,7 +43,7 @@ The table below gives every row of the specification and the project's own rows 
 | steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | met |
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.007 % | tt, 30 samples | drawn leaf | met |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on code15_frequency, a dummy gate on p in gm_pair's LVS) are caught. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on code15_frequency, a dummy gate on p in gm_pair's LVS) are caught. A third fault, the DAC's floor units without their degeneration (tests/faults/dac_floor_degeneration.patch), is aimed at phase_noise and was checked only in a scratch run of the model bench at tt (doc/model.md), not yet through a `signoff run`. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
 
 ![band](doc/plots/band.png)
 
@@ -79,6 +79,7 @@ The `.ci/run` above took 1532 s of wall time on this machine's 8 cores, within t
 | quad | 60 | 4738 | 119 | wall |
 | wake | 16 | 3640 | 243 | CPU |
 | pdown | 1 | 4 | 4 | wall |
+| model (not in the run above) | 4 corners, 18 runs each | 1274 | 47 | CPU |
 | tone (own, ss_cold_rclow) | 2 | 148 | 75 | CPU |
 | forced (own) | 10 | 774 | 82 | CPU |
 | gm_pair_gm, tail_match, tune_fund (drawn leaves) | 36 | 13 | 1 | wall |
@@ -103,3 +104,4 @@ The following documents describe the design and its checks.
 | doc/sequencer.md | the wake-up sequencer, its cosimulation and kit-cell views |
 | doc/start_noise.md | the tank .noise that sizes the start-up noise of the transient benches |
 | doc/modes.md | the forced-mode test and the count of wrong-mode starts over noise seeds |
+| doc/model.md | the Python model, its block benches and its figures against the macro |

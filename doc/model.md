@@ -1,0 +1,92 @@
+# Model
+
+## 1. Design
+
+The model (enkwad/model.py) gives the frequency, the quadrature error from stray coupling and the phase noise of the macro at any code, from parameters that block benches measure at each corner. It implements three relations of the reference design, An X-Band Transformer-Coupled Varactor-Less Quadrature Current-Controlled Oscillator in 0.18 um SiGe BiCMOS Technology: the tank frequency with Leff = Lp + alpha M (Section II.A, equations 1 to 7), the phase error from mismatch and stray coupling (Section II.B, equation 11) and the quadrature phase noise (Section II.B, equation 12). The command bench benches/model.py runs the block benches, builds the parameter file, solves the model and compares it with the macro at codes 0, 5, 10 and 15.
+
+## 2. Equations
+
+Each tank is the primary of a 1:1 transformer, Lp in series with a fixed r_p, across C. The tuning pair drives a current r times the gm pair's fundamental into the secondary, lagging quadrature by theta. The frequency follows the winding equation
+
+    u^2 = 1 + b u - 1 / (g Q0^2),   u = f / f0,   g = 1 + k r sin(theta),   b = k r cos(theta) / (g Q0)
+
+with f0 = 1 / (2 pi sqrt(Lp C)) and Q0 = 2 pi f0 Lp / r_p, and the amplitude across one tank is A = g Lp Icore / (r_p C), g times its value without coupling. C, r_p, k and theta are read at the operating frequency, and the pairs' currents at the operating amplitude, so the equation is solved together with its parameters until frequency and amplitude settle to 1e-9. The tank's Q at the operating frequency is u Q0.
+
+The phase error of equation 11 is phi_e = Q epsilon / (2 m^2) + k' Q / m with m = k r. The model has no mismatch, so it prints only the stray term k' Q / m.
+
+The phase noise of equation 12 is
+
+    L = (kT / C) (w / Q) ((1 + m^2) / 2) (1 / w_m^2) (1 + (1 + m) F) / A^2
+
+at the offset w_m = 2 pi x 1 MHz. Noise in r moves the frequency as a varactor's control line does. With S_r the relative noise density of r, the frequency noise is S_f = (df / d ln r)^2 S_r, and L_r = S_f / (2 f_m^2) is added to L. The model takes df / d ln r from its own solution, with the tuning current alone scaled by 1 +- 0.1 %.
+
+## 3. Parameters
+
+The parameters of each corner are written to model_parameters.json in the bench's run folder. The block benches are plain ngspice decks in benches/blocks, run through $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the leaf cells as sign-off chooses them). Each parameter and the bench that makes it are listed below.
+
+| Parameter | Meaning | Bench |
+|---|---|---|
+| Lp, r_p | bare primary winding at each frequency | model_tank.sp, a copy of the transformer with its capacitances scaled to zero |
+| C, G | the rest of the tank's admittance, 1/Z_pp - 1/(r_p + j w Lp), from 1.9 to 3.1 GHz | model_tank.sp, .ac of tank I with tank_cap, the buffer and mixer loads, the transformer's winding capacitances and the routing of netlist/enkwad_core.spice |
+| k, its phase | H Z_w / (j w Lp), where H = Z_ps / Z_pp is the primary voltage per unit secondary current over that per unit primary current | model_tank.sp, the same tank with the secondary driven |
+| k' | stray coupling of the two primaries | model_tank.sp, the bare transformer pair |
+| Icore, gm pair load | in-phase and quadrature fundamental of the gm pair's terminal currents against the tank voltage | model_pairs.sp, .tran with a cosine on the tank nodes, tail from tail_mirror |
+| r, theta | fundamental of the current the tuning pair delivers into the secondary, and its lag behind the drive | model_pairs.sp, .tran with the drive on the gates and the pair's own tank on a transformer primary, so that the drains see the secondary's swing, tail from tune_dac at the code |
+| gate load | fundamental of the tuning pair's gate currents, which load the other tank | model_pairs.sp |
+| DC currents | tail and DAC output currents at codes 0, 5, 10 and 15 | model_dac.sp, .op of bias_dist, tail_mirror and tune_dac into their pairs |
+| S_r | .noise at 1 MHz of ln(Itune) - ln(Icore), in which the gate line's noise cancels | model_dac.sp, the same circuit, default solver |
+| F | noise current across the tank over 4kT r_p C / Lp | model_noise.sp, .noise of the tank with the other tank's tuning-pair gates, and of the gm pair held at eight phases of a quarter period |
+
+The gm pair and both tuning-pair ports are left out of the .ac tank, since model_pairs.sp measures them at their swing, so nothing is counted twice. The pair bench runs at swings of 0.5, 0.75, 1.0 and 1.25 V and at 2.2 and 2.75 GHz. The model interpolates the pairs' currents, which saturate with the swing, linearly in swing and frequency. A parallel loss G is carried as G (w Lp)^2 added to r_p. The gm pair's quadrature current and the gate load add to C. The phase of k adds to the lag. The pair's noise at phase phi of a cosine swing is weighted by sin^2(phi), the square of the phase sensitivity, over its mean of 1/2. model_dac.sp checks that a lone res_high_po_2p85 gives sqrt(4kT/R) in .noise, and the bench stops if it does not.
+
+## 4. Results
+
+The figures below come from `signoff sim signoff/enkwad.toml model --corner C --out /tmp/h_model/run3_C` for each corner, at commit a4db0a8. Model figures are model, from block benches on the extracted gm pair, tuning pair and tail mirror with the other leaves as schematics. Macro figures are benches/static.sp on the same netlists, read by enkwad/measure.py from 46 to 58 ns. The frequencies at each code are listed below.
+
+| Corner | Code 0 model / macro (GHz) | Code 5 | Code 10 | Code 15 | f_err_pct |
+|---|---|---|---|---|---|
+| tt | 2.3321 / 2.3303 | 2.4499 / 2.4525 | 2.5449 / 2.5594 | 2.6178 / 2.6383 | 0.778 |
+| ss_cold | 2.2598 / 2.2588 | 2.3738 / 2.3778 | 2.4649 / 2.4787 | 2.5285 / 2.5554 | 1.052 |
+| ss_hot | 2.2556 / 2.2545 | 2.3625 / 2.3665 | 2.4395 / 2.4517 | 2.4979 / 2.5102 | 0.497 |
+| ff_hot | 2.3998 / 2.3986 | 2.5216 / 2.5235 | 2.6254 / 2.6352 | 2.7070 / 2.7183 | 0.415 |
+
+The model stays within 2 % of the macro at every corner and code. It reads low at the top of the band, by up to 1.05 % at ss_cold and code 15, and within 0.1 % at code 0.
+
+The phase noise at 1 MHz is a model estimate from transistor .noise, not a simulation of the running oscillator. It is listed below per code, in dBc/Hz, with the noise of r in brackets.
+
+| Corner | Code 0 | Code 5 | Code 10 | Code 15 | pn_1mhz_dbc |
+|---|---|---|---|---|---|
+| tt | -111.3 (-113.2) | -106.0 (-107.5) | -103.6 (-105.4) | -102.2 (-104.5) | -102.2 |
+| ss_cold | -110.9 (-113.0) | -105.9 (-107.5) | -103.5 (-105.4) | -102.4 (-104.9) | -102.4 |
+| ss_hot | -111.7 (-114.7) | -107.2 (-109.8) | -105.1 (-108.1) | -103.4 (-106.7) | -103.4 |
+| ff_hot | -110.9 (-112.7) | -105.2 (-106.6) | -102.5 (-104.1) | -100.8 (-102.8) | -100.8 |
+
+The -100 dBc/Hz row is met at every corner, with 0.8 dB to spare at ff_hot and code 15. The -110 dBc/Hz stretch goal is missed above code 0. At tt the noise factor F is 3.3 to 3.7, mostly the tail's white noise, which leaves the pair on one side or the other at every phase. The relative noise of r is 2.6e-8 per root hertz at code 15 (tt), against the 1.4e-8 that would hold its term 6 dB under the limit, and it comes from the units' own noise, since the gate line's share cancels to within about 19 dB. Each run also prints the operating amplitude, r, theta, F and both noise terms per code.
+
+## 5. Macro window
+
+The macro runs are the bench's main cost, so they stop at 58 ns instead of 80 ns and the meter reads 46 to 58 ns instead of 55 to 80 ns, 6 ns after acquisition ends at 40 ns. With the time step fixed at 5 ps, a shorter run follows the same path as the long one up to its end. The windows were compared on the waveforms of `signoff sim signoff/enkwad.toml band --corner tt` at commit a2274be, as listed below.
+
+| Window | Code 0 | Code 15 |
+|---|---|---|
+| 55 to 80 ns (band bench) | 2.33034 GHz | 2.63832 GHz |
+| 46 to 58 ns | -0.0010 % | -0.0001 % |
+| 48 to 62 ns | +0.0035 % | 0.0000 % |
+| 44 to 56 ns | -0.0066 % | -0.0001 % |
+
+Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a time. The whole bench took 298 to 335 s of CPU a corner, of which the pair benches take about 140 s, and ran in about 1.5 minutes with four ngspice at a time.
+
+## 6. Planted fault
+
+tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. A scratch run of benches/model.py on the patched DAC netlist at tt gave -96.8 dBc/Hz at code 0, over the -100 dBc/Hz of phase_noise, while the model still followed the macro within 0.53 %. Sign-off plants it and expects spec:phase_noise to fail.
+
+## 7. What the model leaves out
+
+The model leaves out the following effects.
+
+- Mismatch. The phase error printed is the stray term alone, and the quadrature row is held by the quad bench.
+- Harmonics. The pairs are driven with pure cosines, both tanks at the same amplitude and exactly in quadrature.
+- The tail's noise near twice the frequency and the up-conversion of flicker noise other than through r. The white noise of the pairs is weighted by a phase sensitivity of sin(phi), not a simulated one.
+- The tuning pairs' own switching noise in the secondaries, and the noise of the other tank reaching this one.
+- Any frequency dependence of the pairs beyond a straight line between 2.2 and 2.75 GHz, and of their currents beyond straight lines between the four swings.
+- The noise of r is taken as quasi-static, with the fundamentals following the DC currents in proportion.

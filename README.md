@@ -43,7 +43,7 @@ The table below gives every row of the specification and the project's own rows 
 | steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | met |
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.007 % | tt, 30 samples | drawn leaf | met |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on code15_frequency, a dummy gate on p in gm_pair's LVS) are caught. A third fault, the DAC's floor units without their degeneration (tests/faults/dac_floor_degeneration.patch), is aimed at phase_noise and was checked only in a scratch run of the model bench at tt (doc/model.md), not yet through a `signoff run`. Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves, and both planted faults (tuning polarity on code15_frequency, a dummy gate on p in gm_pair's LVS) are caught. A third fault, the DAC's floor units without their degeneration (tests/faults/dac_floor_degeneration.patch), is aimed at phase_noise. Its planted copy failed phase_noise at tt, ss_cold and ff_hot (-96.83 dBc/Hz at tt) in `signoff run signoff/enkwad.toml --only faults`, which was stopped during its clean baseline before it printed the faults verdict (doc/model.md). Outside CI, `make mismatch-200` gives 1.93 degrees at code 0 over 200 samples (doc/mismatch.md), `make crossings` holds every row but code 0 at the five crossings (doc/crossings.md), `make device-voltages` reports the peak device voltages (doc/device_voltages.md), and `make mode-seeds` gives 0 wrong-mode starts of 60 (doc/modes.md). The band against code at the four corners is below (`make band-plot` at commit 8bc6c06, extracted).
 
 ![band](doc/plots/band.png)
 

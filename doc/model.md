@@ -78,7 +78,14 @@ Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a ti
 
 ## 6. Planted fault
 
-tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. A scratch run of benches/model.py on the patched DAC netlist at tt gave -96.8 dBc/Hz at code 0, over the -100 dBc/Hz of phase_noise, while the model still followed the macro within 0.53 %. Sign-off plants it and expects spec:phase_noise to fail.
+tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. Sign-off plants it, rebuilds the cell netlists with make cells and expects spec:phase_noise to fail. In `signoff run signoff/enkwad.toml --only faults` at commit a20c9e4 the planted copy gave the phase noise below, while the model still followed the macro within 0.84 %. That run was stopped during its clean baseline of the whole specification, so the faults check itself printed no verdict.
+
+| Corner | pn_1mhz_dbc | f_err_pct |
+|---|---|---|
+| tt | -96.83 | 0.525 |
+| ss_cold | -99.54 | 0.838 |
+| ss_hot | -100.04 | 0.313 |
+| ff_hot | -97.27 | 0.261 |
 
 ## 7. What the model leaves out
 

@@ -19,6 +19,7 @@ RUN_DIR = Path(os.environ.get("SIGNOFF_DIR", "."))
 # ------------------------------------------------------------------------------
 
 STATIC_WINDOW = (55e-9, 80e-9)       # static benches, after acquire ends at 40 ns
+SHORT_WINDOW  = (46e-9, 58e-9)       # static_short.sp, steps, quad and model
 FINAL_SPAN    = 25e-9                # sequencer benches, settled, before the end
 READY_PERIODS = 10                   # wake rows, periods after ready
 
@@ -61,7 +62,7 @@ def crossing(time, signal, level):
 # ------------------------------------------------------------------------------
 
 def quad():
-    result = window("static.txt", STATIC_WINDOW)
+    result = window("static.txt", SHORT_WINDOW)
     emit("error_deg", result.quad_error_deg, 3)
     emit("f_ghz", result.frequency * 1e-9, 5)
 

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from benches.figures import emit                                    # noqa: E402
-from benches.sweep import STATIC, replace_once, simulate, write_deck  # noqa: E402
+from benches.figures import SHORT_WINDOW, emit                      # noqa: E402
+from benches.sweep import SHORT, simulate, write_deck               # noqa: E402
 from enkwad import model                                            # noqa: E402
 from enkwad.measure import MeasureError, measure, read_waveform     # noqa: E402
 
@@ -33,10 +33,6 @@ SWINGS      = [0.5, 0.75, 1.0, 1.25]     # V peak across the tank
 FREQUENCIES = [2.2e9, 2.75e9]            # Hz
 OFFSET      = 1e6                        # Hz
 
-# Acquisition ends at 40 ns. The window of 46 to 58 ns reads within 0.001 %
-# of the band bench's 55 to 80 ns at tt, codes 0 and 15 (doc/model.md).
-MACRO_STOP   = "58n"
-MACRO_WINDOW = (46e-9, 58e-9)
 
 BOLTZMANN = 1.380649e-23
 
@@ -194,18 +190,9 @@ def noise_factor(folder, point, temp_c):
 # Macro
 # ------------------------------------------------------------------------------
 
-def macro_deck(folder):
-    text = STATIC.read_text()
-    text = replace_once(text, "tran 5p 80n 0 5p", f"tran 5p {MACRO_STOP} 0 5p")
-    text = replace_once(text, "The meter reads 55 to 80 ns.", "The model bench reads 46 to 58 ns.")
-    path = folder / "static_short.sp"
-    path.write_text(text)
-    return path
-
-
 def macro_frequency(folder):
     time, i, q = read_waveform(folder / "static.txt", "vi", "vq")
-    result = measure(time, i, q, *MACRO_WINDOW)
+    result = measure(time, i, q, *SHORT_WINDOW)
     if result.q_lag_deg < 0:
         raise BenchError(f"{folder.name}: Q leads I, the macro runs in the wrong mode")
     return result.frequency
@@ -241,10 +228,9 @@ def bench(folder, header, netlist, corner, temp_c):
 
     # transistor runs, the macro first since it is the longest
     jobs, macro = {}, {}
-    short = macro_deck(folder)
     for code in CODES:
         macro[code] = folder / f"macro_code{code}"
-        write_deck(macro[code], code, header, netlist, deck=short)
+        write_deck(macro[code], code, header, netlist, deck=SHORT)
         jobs[macro[code]] = "static.txt"
     tank = folder / "tank"
     write_deck(tank, 0, header, netlist, deck=BLOCKS / "model_tank.sp",

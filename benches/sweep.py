@@ -16,12 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from benches.figures import STATIC_WINDOW, emit, wake_figures       # noqa: E402
+from benches.figures import SHORT_WINDOW, STATIC_WINDOW, emit, wake_figures  # noqa: E402
 from enkwad.measure import MeasureError, measure, read_waveform     # noqa: E402
 from enkwad.spectrum import tones                                   # noqa: E402
 import start_noise                                                  # noqa: E402
 
 STATIC   = ROOT / "benches" / "static.sp"
+SHORT    = ROOT / "benches" / "static_short.sp"
 WAKE     = ROOT / "benches" / "wake.sp"
 JOBS     = 4
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
@@ -87,9 +88,9 @@ def simulate(folder, output="static.txt"):
 # Figures
 # ------------------------------------------------------------------------------
 
-def read(folder):
+def read(folder, span=STATIC_WINDOW):
     time, i, q = read_waveform(folder / "static.txt", "vi", "vq")
-    return measure(time, i, q, *STATIC_WINDOW)
+    return measure(time, i, q, *span)
 
 
 def spur_down_db(folder):
@@ -196,9 +197,11 @@ def main(argv=None):
         return wake(args, seeds)
 
     codes = args.codes or CODES[args.kind]
+    # steps needs only frequencies, which have settled by the short deck's window
+    decks = (SHORT, SHORT_WINDOW) if args.kind == "steps" else (STATIC, STATIC_WINDOW)
     folders = {code: Path(args.folder) / f"code_{code}" for code in codes}
     for code, folder in folders.items():
-        write_deck(folder, code, args.header, args.netlist, args.force, seeds)
+        write_deck(folder, code, args.header, args.netlist, args.force, seeds, deck=decks[0])
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         ran = dict(zip(codes, pool.map(simulate, folders.values())))
@@ -213,7 +216,7 @@ def main(argv=None):
             crashed = True
             continue
         try:
-            results[code] = read(folders[code])
+            results[code] = read(folders[code], decks[1])
         except (MeasureError, OSError, ValueError) as error:
             print(f"sweep.py {args.kind}: code {code}: {error}", file=sys.stderr)
         if args.kind == "band":

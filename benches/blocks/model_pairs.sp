@@ -76,7 +76,7 @@ xcode15 vdd acquire ngate core_en steered swing={swing} freq={freq} code=15 c_se
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Transient, eight periods after four
+* Transient, five periods after three
 * ------------------------------------------------------------------------------
 
 save vgm_p#branch vgm_n#branch gm_p gm_n
@@ -85,10 +85,10 @@ save vgm_p#branch vgm_n#branch gm_p gm_n
 +    v.xcode10.vdrive_p#branch v.xcode10.vdrive_n#branch v.xcode10.vdrain_p#branch v.xcode10.vdrain_n#branch
 +    v.xcode15.vdrive_p#branch v.xcode15.vdrive_n#branch v.xcode15.vdrain_p#branch v.xcode15.vdrain_n#branch
 let period = 1 / frequency
-let t_stop = 12 * period
-let t_step = period / 200
+let t_stop = 8 * period
+let t_step = period / 100
 tran $&t_step $&t_stop 0 $&t_step
-let t_start = 4 * period
+let t_start = 3 * period
 let omega   = 2 * pi * frequency
 
 * ------------------------------------------------------------------------------
@@ -109,7 +109,7 @@ let gate10    = (v.xcode10.vdrive_n#branch - v.xcode10.vdrive_p#branch) / 2
 let gate15    = (v.xcode15.vdrive_n#branch - v.xcode15.vdrive_p#branch) / 2
 let dc0       = (v.xcode0.vdrain_n#branch + v.xcode0.vdrain_p#branch)
 let dc15      = (v.xcode15.vdrain_n#branch + v.xcode15.vdrain_p#branch)
-let span      = 8 * period
+let span      = 5 * period
 foreach signal drive gm pair0 pair5 pair10 pair15 gate0 gate5 gate10 gate15
   let weighted = {$signal} * cos(omega * time)
   meas tran in_phase integ weighted from=$&t_start to=$&t_stop

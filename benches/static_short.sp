@@ -1,0 +1,30 @@
+* ==============================================================================
+* static_short.sp  enkwad started from noise, read soon after acquisition
+* ==============================================================================
+* One 58 ns start at .param code, as static.sp with its run cut short. The
+* enables follow the sequencer's order, with acquire from 15 to 40 ns. The
+* meter reads 46 to 58 ns.
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start_noise.spice
+.include $ROOT/netlist/xfmr.spice
+.include $ROOT/netlist/mixer_load.spice
+.include $ROOT/netlist/enkwad_core.spice
+
+.param code = 8
+
+vdd  vdd 0 {vdd}
+xdut vdd 0 lo_ip lo_in lo_qp lo_qn static_macro code={code}
+
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt = 15
+save lo_ip lo_in lo_qp lo_qn
+tran 5p 58n 0 5p
+let vi = v(lo_ip) - v(lo_in)
+let vq = v(lo_qp) - v(lo_qn)
+wrdata static.txt vi vq
+.endc
+
+.end

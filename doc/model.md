@@ -65,7 +65,7 @@ The -100 dBc/Hz row is met at every corner, with 0.8 dB to spare at ff_hot and c
 
 ## 5. Macro window
 
-The macro runs are the bench's main cost, so they stop at 58 ns instead of 80 ns and the meter reads 46 to 58 ns instead of 55 to 80 ns, 6 ns after acquisition ends at 40 ns. With the time step fixed at 5 ps, a shorter run follows the same path as the long one up to its end. The windows were compared on the waveforms of `signoff sim signoff/enkwad.toml band --corner tt` at commit a2274be, as listed below.
+The macro runs are the bench's main cost, so they use benches/static_short.sp, which stops at 58 ns instead of 80 ns, and the meter reads 46 to 58 ns instead of 55 to 80 ns, 6 ns after acquisition ends at 40 ns. The steps and quad benches use the same deck and window. With the time step fixed at 5 ps, a shorter run follows the same path as the long one up to its end. The windows were compared on the waveforms of `signoff sim signoff/enkwad.toml band --corner tt` at commit a2274be, as listed below.
 
 | Window | Code 0 | Code 15 |
 |---|---|---|
@@ -74,7 +74,7 @@ The macro runs are the bench's main cost, so they stop at 58 ns instead of 80 ns
 | 48 to 62 ns | +0.0035 % | 0.0000 % |
 | 44 to 56 ns | -0.0066 % | -0.0001 % |
 
-Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a time. The whole bench took 298 to 335 s of CPU a corner, of which the pair benches take about 140 s, and ran in about 1.5 minutes with four ngspice at a time.
+Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a time. The whole bench took 298 to 335 s of CPU a corner, of which the pair benches took about 140 s. The pair bench now integrates five periods after three instead of eight after four, at 100 points a period instead of 200. At tt every printed figure moved by at most 0.02 % in frequency and 0.01 dB in phase noise (f_err_pct 0.784 against 0.778, `signoff sim signoff/enkwad.toml model --corner tt` before and after the change), the pair benches took 62 s instead of 133 s and the bench 287 s instead of 375 s.
 
 ## 6. Planted fault
 

@@ -16,7 +16,9 @@ band-plot: all
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) --out doc/plots
 
-# quadrature error and wake-up from the last signoff run of signoff/enkwad.toml
+# quadrature error, wake-up and model phase noise from the last signoff run of
+# signoff/enkwad.toml
 RUN ?= (signoff run)
 run-plots:
 	$(PYTHON) scripts/plot_runs.py $(BUILD)/signoff/enkwad/spec --out doc/plots --run "$(RUN)"
+	$(PYTHON) scripts/plot_noise.py $(BUILD)/signoff/enkwad/spec --out doc/plots --run "$(RUN)"

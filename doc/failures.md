@@ -83,3 +83,7 @@ With the three leaves drawn, code 15 fell to 2.466 GHz at ss_hot (band bench, ex
 ## 21. Second tone at the crossing of slow devices and low passives
 
 The crossing run (make crossings, schematic, at the commit before the leaves were drawn) put a 3.91 GHz tone 25.4 dB under the carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone. With the drawn leaves and the 152 ohm gate resistors it rose to 17 dB under the carrier. It is the secondaries' common-mode oscillation of entry 14, here near 6.5 GHz, mixed with the carrier: low capacitance raises its frequency, low resistance lowers the damping of the 20 ohm tap resistor, and cold devices add gain. A 30 ohm tap left the tone 26 dB down. A 50 ohm tap (five res_high_po_5p73 of L = 3.2 um) puts it 57 dB down at that crossing, and the band stays within 0.2 % at the four corners (benches/sweep.py band on scratch copies of the extracted netlist). The schematic alone, without the drawn wiring's lag, still carries the tone 19.3 dB down at ss_cold, code 15 (doc/tuning_pair.md, Section 5.5).
+
+## 22. Reference sink starved at ss_cold
+
+At ss, 1.62 V, -40 C with high passives, bias_dist held ibias at 74 mV on the fixture's sink, which then drew 39.75 uA instead of 50 uA, so the macro ran on 79 % of its bias (benches/blocks/bias_input.sp, schematic). With an ideal sink the pin fell to 15 mV below vss. The cause was the input's stack under vdd: the source-gate drop of a standard pfet_01v8 (1.29 V at that corner) plus the 0.3 V across RC, which carried the reference and biased the cascodes. The same design also left MP1 and MP2 5 mV inside triode at ff_hot. The mirror and cascode devices are now pfet_01v8_lvt, the pin is taken from pg through an lvt input switch, and the cascode gate line has its own leg fed from ngate. The pin now sits at 715 mV at ss_cold, the sink draws 49.99 uA, and every pfet of the mirrors and cascodes keeps at least 40 mV of saturation margin at the four corners (doc/bias_dist.md).

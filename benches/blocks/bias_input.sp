@@ -47,7 +47,7 @@ cline_idl  line_ideal 0 100f
 * Set pfet to the model of the mirror and cascode devices in the schematic
 .control
 set num_threads=1
-set pfet = msky130_fd_pr__pfet_01v8_lvt
+set pfet = msky130_fd_pr__pfet_01v8
 set nfet = msky130_fd_pr__nfet_01v8
 tran 0.1n 400n
 
@@ -130,6 +130,14 @@ meas tran m_final_ngate avg v(line_fixture) from=350n to=400n
 let outside = abs(v(line_fixture) - m_final_ngate) gt 0.01 * m_final_ngate
 let settle_ngate_ns = (vecmax(time * outside) - 100n) * 1e9
 echo "settle_ngate_ns = $&settle_ngate_ns"
+
+* ngate when the static benches raise core_en, 15 ns after bias_en, and its peak
+meas tran m_ngate_core find v(line_fixture) at=115n
+meas tran m_ngate_peak max v(line_fixture) from=100n to=400n
+let ngate_core_pct = 100 * m_ngate_core / m_final_ngate
+let ngate_peak_pct = 100 * m_ngate_peak / m_final_ngate
+echo "ngate_core_pct = $&ngate_core_pct"
+echo "ngate_peak_pct = $&ngate_peak_pct"
 .endc
 
 .end

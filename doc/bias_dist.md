@@ -4,13 +4,17 @@
 
 The bias distribution (cell bias_dist) takes the 50 uA reference that the chip's bias generator sinks from the ibias pin and mirrors it four times into MN, the diode-connected master unit (nfet_01v8, W = 16 um, L = 0.5 um, over a res_high_po_2p85 of L = 6.66 um) that sets the gate line ngate for every tail, DAC and buffer unit. The cell is a schematic and is not drawn.
 
-The reference flows from vdd through the input mirror device MP1 and its cascode MP1C into pg, and from pg through the input switch MSW to the pin. pg is the gate of MP1 and of the four leg devices MP2[3:0], so the pin sits one source-gate drop of MP1, less the small drop of MSW, under vdd. The leg cascodes MP2C[3:0] drain into MN. Every mirror and cascode device is a low-threshold pfet_01v8_lvt. MP1 and MP2 are 32/1 um, and MP1C and MP2C are 64/0.5 um, wide enough for a small saturation voltage. MSW is an nfet_01v8_lvt of 8/0.15 um, because a standard nfet with its gate at 1.62 V would not pass the 0.75 V that the pin needs at ss_cold.
+The reference flows from vdd through the input mirror device MP1 and its cascode MP1C into pg, and from pg through the input switch MSW to the pin. pg is the gate of MP1 and of the four leg devices MP2[3:0], so the pin sits one source-gate drop of MP1, less the small drop of MSW, under vdd. The leg cascodes MP2C[3:0] drain into MN. Every mirror and cascode device is a standard pfet_01v8, as the specification asks.
 
-The cascode gate line pc is held by its own leg. MNB (nfet_01v8, 1/4 um) on ngate sinks 6 to 7.5 uA through the diode-connected MPB (pfet_01v8_lvt, 1.25/1 um) from vdd, so pc sits under vdd by more than the source-gate drop of MP1C. This leaves MP1 and MP2 a source-drain voltage above their saturation voltage, while the cascodes keep the rest. The total room for MP1 and MP1C together is the source-gate drop of MP1, because MP1C drains into the gate line pg. The lvt device must therefore be large enough to keep both saturated at ff_hot, where that drop is only 0.54 V, and small enough to hold the pin high at ss_cold.
+MP1 and MP2 are 40/0.5 um. At 50 uA they run close to weak inversion, where the source-gate drop at ss_cold is 1.22 V against 1.29 V for the 16/0.5 um device of the first design. A wider device would lower the drop further, by about 40 mV for each doubling of the width, but it loads pg with more gate. In power-down pg sits at vdd, and after enable the reference sink alone discharges it, so a wider MP1 starts the legs later. With 96/0.5 um mirrors the oscillator in the band bench did not settle before its measurement window at tt, ss_cold and ss_hot (doc/failures.md, entry 23). With 40/0.5 um, ngate settles to 1 % within 26 ns of enable at ss_cold and within 15 ns at the other corners, against 15 to 22 ns for the lvt design. Each mirror device has 20 um2 of gate, against 8 um2 in the first design and 32 um2 in the lvt design. The mismatch between the legs was not simulated.
+
+MP1C and MP2C are 96/0.25 um, wide for a small saturation voltage and short to keep the load on pc light. MSW is a standard nfet_01v8 of 16/0.15 um. With its gate at vdd it passes the 0.40 V of the pin at ss_cold with a drop of about 5 mV.
+
+The cascode gate line pc is held by its own leg. MNB (nfet_01v8, 1/4 um) on ngate sinks about 6 uA through the diode-connected MPB (pfet_01v8, 1.5/1 um) from vdd. pc must sit under vdd by the source-gate drop of MP1C plus the saturation voltage of MP1, and still leave MP2C its own saturation voltage above ngate. The tightest corner is ss_hot, where ngate sits at 1.09 V with vdd at 1.62 V, which leaves 0.53 V for MP2 and MP2C together. The size of MPB also sets the start-up. A wider MPB charges pc past its final value before ngate rises and MNB starts to sink, and the cascodes then block the legs. The narrow MPB lets pc rise slowly, so the legs are on while ngate settles.
 
 In power-down (bias_en low, bias_off high) MUG pulls pg to vdd, MDC pulls pc and MDN pulls ngate to vss, MSB cuts the pc leg from vdd, and MCL clamps the pin to vss, so the reference sink draws its current from vss and nothing flows from vdd. pc is pulled low rather than high, so the cascodes are already on when bias_en rises and the loop through ngate and MNB needs no start-up path.
 
-The design before this change had standard pfet_01v8 mirrors of 16/0.5 um and a resistor RC of about 6 kohm between pg and pc, which carried the reference and set the cascode bias. The pin then sat an RC drop of 0.3 V under pg, and the standard device's source-gate drop of 1.29 V at ss_cold left it at 74 mV on the transistor sink.
+The first design (commit 18b50a4) had pfet_01v8 mirrors of 16/0.5 um and a resistor RC of about 6 kohm between pg and pc, which carried the reference and set the cascode bias. The pin then sat an RC drop of 0.3 V under pg and held 74 mV at ss_cold on the transistor sink. The second design (commit 6a33b0a) introduced the present topology with pfet_01v8_lvt mirrors and cascodes (32/1 and 64/0.5 um), an lvt MPB and an nfet_01v8_lvt switch. It held the pin at 715 mV at ss_cold, but it departed from the standard pfet_01v8 mirrors of the specification, and the present sizes replace it.
 
 ## 2. Ports
 
@@ -26,7 +30,7 @@ The subcircuit pins are listed below in netlist order.
 
 ## 3. Block bench
 
-benches/blocks/bias_input.sp holds two copies of the cell on supplies of their own. One copy sinks its reference through the fixture's ref_sink (benches/fixture.spice, a kit nfet_01v8 of W = 40 um, L = 1 um, nf = 4, mirroring an ideal 50 uA), the other through an ideal 50 uA source. Each ngate carries 100 fF for the routing of the gate line. The enables switch at 100 ns with 100 ps edges. The bench prints the power-down pin voltage and supply current from 80 to 100 ns, the running figures from 350 to 400 ns, the settling of pg, pc and ngate to 1 % of their final values, MN's current and the saturation margin (source-drain voltage less the model's vdsat) of MP1 and MP1C at the last point. ngspice cannot address bus-named devices with @, so the bench shows the legs' current, source-drain voltage and vdsat in its log.
+benches/blocks/bias_input.sp holds two copies of the cell on supplies of their own. One copy sinks its reference through the fixture's ref_sink (benches/fixture.spice, a kit nfet_01v8 of W = 40 um, L = 1 um, nf = 4, mirroring an ideal 50 uA), the other through an ideal 50 uA source. Each ngate carries 100 fF for the routing of the gate line. The enables switch at 100 ns with 100 ps edges. The bench prints the power-down pin voltage and supply current from 80 to 100 ns, the running figures from 350 to 400 ns, the settling of pg, pc and ngate to 1 % of their final values, ngate 15 ns after enable (when the static benches raise core_en) and at its peak, both as a share of its final value, MN's current and the saturation margin (source-drain voltage less the model's vdsat) of MP1 and MP1C at the last point. ngspice cannot address bus-named devices with @, so the bench shows the legs' current, source-drain voltage and vdsat in its log.
 
 The bench runs through its own configuration, which signoff run never reads, at each corner:
 
@@ -36,57 +40,65 @@ Note that the fixture's sink is not an ideal source. Its output conductance give
 
 ## 4. Results
 
-The figures below come from the schematic netlist (build/cells/bias_dist.spice, from `make cells`) in the runs of Section 3. "Before" is the design of commit 18b50a4, "after" the design of commit 6a33b0a. The leg current is MN's current, the sum of the four legs. The margin is the smallest saturation margin of MP1, MP1C, MP2 and MP2C over both copies.
+The figures below come from the schematic netlist (build/cells/bias_dist.spice, from `make cells`) in the runs of Section 3. "First" is the design of commit 18b50a4, "lvt" the design of commit 6a33b0a and "final" the design of commit e0e3ce7. The leg current is MN's current, the sum of the four legs. The margin is the smallest saturation margin of MP1, MP1C, MP2 and MP2C over both copies.
 
 The fixture's transistor sink gives the following figures.
 
 | Corner | Design | Pin voltage (mV) | Sink current (uA) | Leg current (uA) | Smallest margin (mV) |
 |---|---|---|---|---|---|
-| tt | before | 316 | 48.09 | 191.9 | 29.5 |
-| tt | after | 1016 | 51.47 | 206.0 | 74.4 |
-| ss_cold | before | 74 | 39.75 | 158.5 | 43.6 |
-| ss_cold | after | 715 | 49.99 | 198.4 | 93.5 |
-| ss_hot | before | 173 | 46.37 | 184.8 | 19.1 |
-| ss_hot | after | 823 | 50.67 | 201.4 | 62.1 |
-| ff_hot | before | 611 | 49.95 | 199.5 | -5.1 |
-| ff_hot | after | 1286 | 52.50 | 212.4 | 40.4 |
+| tt | first | 316 | 48.09 | 191.9 | 29.5 |
+| tt | lvt | 1016 | 51.47 | 206.0 | 74.4 |
+| tt | final | 699 | 50.15 | 200.3 | 198.4 |
+| ss_cold | first | 74 | 39.75 | 158.5 | 43.6 |
+| ss_cold | lvt | 715 | 49.99 | 198.4 | 93.5 |
+| ss_cold | final | 398 | 48.23 | 192.4 | 144.5 |
+| ss_hot | first | 173 | 46.37 | 184.8 | 19.1 |
+| ss_hot | lvt | 823 | 50.67 | 201.4 | 62.1 |
+| ss_hot | final | 593 | 49.74 | 198.6 | 88.1 |
+| ff_hot | first | 611 | 49.95 | 199.5 | -5.1 |
+| ff_hot | lvt | 1286 | 52.50 | 212.4 | 40.4 |
+| ff_hot | final | 987 | 51.44 | 205.7 | 223.7 |
 
 With the ideal 50 uA sink the mirror alone gives the figures below.
 
 | Corner | Design | Pin voltage (mV) | Leg current (uA) |
 |---|---|---|---|
-| tt | before | 300 | 199.6 |
-| tt | after | 1018 | 200.2 |
-| ss_cold | before | -15 | 199.4 |
-| ss_cold | after | 715 | 198.5 |
-| ss_hot | before | 139 | 199.2 |
-| ss_hot | after | 825 | 198.8 |
-| ff_hot | before | 610 | 199.7 |
-| ff_hot | after | 1290 | 202.5 |
+| tt | first | 300 | 199.6 |
+| tt | lvt | 1018 | 200.2 |
+| tt | final | 699 | 199.7 |
+| ss_cold | first | -15 | 199.4 |
+| ss_cold | lvt | 715 | 198.5 |
+| ss_cold | final | 396 | 199.4 |
+| ss_hot | first | 139 | 199.2 |
+| ss_hot | lvt | 825 | 198.8 |
+| ss_hot | final | 593 | 199.6 |
+| ff_hot | first | 610 | 199.7 |
+| ff_hot | lvt | 1290 | 202.5 |
+| ff_hot | final | 990 | 200.0 |
 
-Before the change MP1 and MP2 sat 5 mV inside triode at ff_hot, and at ss_cold the ideal sink held the pin below vss. After it every pfet of the mirrors and cascodes is saturated at the four corners. The mirror's leg current at tt is 0.3 % above the old design's. The rise of the leg current on the transistor sink at tt and ff_hot comes from the sink, which draws 3 to 5 % more than 50 uA when the pin sits well above its gate voltage.
+The final design holds the pin 398 mV above vss at ss_cold on the transistor sink. That is under the range where the sink draws 50 uA within 1 % (Section 3), so the sink draws 48.23 uA there, 3.5 % short, and the legs deliver 192.4 uA, 3.8 % short of 200 uA. At tt the sink draws 50.15 uA (0.3 % over), at ss_hot 49.74 uA (0.5 % under) and at ff_hot 51.44 uA (2.9 % over). With the ideal sink the leg current at tt is 0.15 % under 200 uA. Every pfet of the mirrors and cascodes is saturated at the four corners. The smallest margin, 88 mV, is that of MP2C at ss_hot, where vdd less ngate is smallest. MP1 keeps at least 158 mV.
 
-In power-down both copies hold the pin within 16 mV of vss, and the cell draws 0.8 nA from vdd at tt and 0.22 uA at ff_hot, which is leakage of the lvt devices. The pc pull-down leaves the leg cascodes on in power-down, so the leg devices get no stacking. After enable pg settles to 1 % within 19 ns, ngate within 22 ns and pc within 41 ns at every corner, with ff_hot the slowest.
+In power-down both copies hold the pin within 16 mV of vss. The final cell draws 0.1 nA from vdd at tt and 15 nA at ff_hot, against 0.22 uA for the lvt design. After enable, pg settles to 1 % within 25 ns, ngate within 26 ns and pc within 55 ns at every corner. ss_cold is the slowest corner for pg and ngate, and ss_hot for pc. 15 ns after enable ngate has reached 90.7 % of its final value at ss_cold and over 99 % at the other corners, and it overshoots by at most 4.2 % (ss_cold). The lvt design, run with the same lines added to its bench, reached 91.0 to 99.0 % at 15 ns, with ff_hot the lowest. The running supply current of the cell is 246 to 263 uA over the corners, of which about 6 uA is the pc leg.
 
 ## 5. Macro figures
 
-The macro was checked with the commands below on the design of commit 6a33b0a. The gm pairs, tuning pairs and tail mirrors are extracted (capacitance only) and bias_dist, tune_dac, sf_buffer and tank_cap are schematics. The old figures are those of CI at commit 01c3448.
+The macro was checked with the commands below on the lvt design (commit 6a33b0a) and on the final design (commit e0e3ce7). The band bench ran at -j 1 on the four corners, two ngspice runs at a time. The gm pairs, tuning pairs and tail mirrors are extracted (capacitance only) and bias_dist, tune_dac, sf_buffer and tank_cap are schematics. The first design's figures are those of CI at commit 01c3448, whose cells are those of commit 18b50a4.
 
-    signoff sim signoff/enkwad.toml band --corner CORNER
+    signoff sim signoff/enkwad.toml band --corner tt,ss_cold,ss_hot,ff_hot
     signoff sim signoff/enkwad.toml wake --corner ss_cold
     signoff sim signoff/enkwad.toml pdown --corner ff_hot
     signoff sim signoff/enkwad.toml macro --corner tt
 
-The macro figures before and after the change are compared below. The band figures are codes 0 and 15, and the amplitude and tone figures are the worst over the four corners and both codes.
+The macro figures of the three designs are compared below. The band figures are codes 0 and 15, and the amplitude and tone figures are the worst over the four corners and both codes.
 
-| Figure | Limit | Before | After |
-|---|---|---|---|
-| Code 0 frequency, tt / ss_cold / ss_hot / ff_hot (GHz) | at most 2.38 | 2.330 / 2.259 / 2.254 / 2.399 | 2.331 / 2.263 / 2.256 / 2.399 |
-| Code 15 frequency, tt / ss_cold / ss_hot / ff_hot (GHz) | at least 2.50 | 2.638 / 2.555 / 2.510 / 2.718 | 2.640 / 2.566 / 2.512 / 2.720 |
-| Buffer amplitude (mV) | at least 400 | 493.2 (ss_cold) | 591.3 (ss_cold) |
-| Largest other tone below the carrier (dB) | at least 30 | 58.7 | 58.7 |
-| Wake time, ss_cold (ns) | at most 200 | 174.06 | 174.06 |
-| Power-down current, ff_hot (uA) | at most 5 | 0.458 | 0.674 |
-| Supply current, tt, code 8 (mA) | at most 19 | 11.98 | 12.85 |
+| Figure | Limit | First | lvt | Final |
+|---|---|---|---|---|
+| Code 0 frequency, tt / ss_cold / ss_hot / ff_hot (GHz) | at most 2.38 | 2.330 / 2.259 / 2.254 / 2.399 | 2.331 / 2.263 / 2.256 / 2.399 | 2.331 / 2.262 / 2.256 / 2.399 |
+| Code 15 frequency, tt / ss_cold / ss_hot / ff_hot (GHz) | at least 2.50 | 2.638 / 2.555 / 2.510 / 2.718 | 2.640 / 2.566 / 2.512 / 2.720 | 2.639 / 2.565 / 2.512 / 2.719 |
+| Buffer amplitude (mV) | at least 400 | 493.2 (ss_cold) | 591.3 (ss_cold) | 578.1 (ss_cold) |
+| Largest other tone below the carrier (dB) | at least 30 | 58.7 | 58.7 | 58.6 |
+| Wake time, ss_cold (ns) | at most 200 | 174.06 | 174.06 | 174.06 |
+| Power-down current, ff_hot (uA) | at most 5 | 0.458 | 0.674 | 0.472 |
+| Supply current, tt, code 8 (mA) | at most 19 | 11.98 | 12.85 | 12.50 |
 
-The macro now receives its full reference at ss_cold, 26 % more bias than before, which raises the amplitude and code 15 there. At tt and ff_hot the fixture's sink draws 3 to 5 % more than 50 uA (Section 4), which accounts for the 0.87 mA rise of the supply current at tt. Code 0 at ff_hot, an open row, rose by 0.18 MHz, from 2.39855 to 2.39873 GHz, against a run of the design of commit 18b50a4 on the same machine. The power-down current rose by the 0.22 uA of leakage of the lvt legs. The wake runs give a frequency error of 0.0001 % and an amplitude error of 0.001 % at ready, which the wake rows accept. The settling of the gate lines inside the macro was not measured separately, only in the block bench of Section 3.
+At ss_cold the macro now receives 96 % of its nominal bias, against 79 % for the first design and 99 % for the lvt design, which sets the amplitude and code 15 there between the two. At tt the fixture's sink draws 0.3 % more than 50 uA, against 2.9 % for the lvt design, and the supply current falls back by 0.35 mA. Code 0 at ff_hot, an open row, is 2.39869 GHz, against 2.39855 GHz for the first design and 2.39873 GHz for the lvt design, each run on this machine. The power-down current is within 14 nA of the first design's, since the standard legs leak far less than the lvt legs. The wake runs give a frequency error of 0.0001 % and an amplitude error of 0.001 % at ready, which the wake rows accept. The settling of the gate lines inside the macro was not measured separately, only in the block bench of Section 3. The macro's static benches raise core_en 15 ns after bias_en, while the sequencer waits 75 to 100 ns, so the band rows, not the wake rows, set how fast the bias must start.

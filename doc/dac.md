@@ -100,4 +100,4 @@ In both samples the extreme step is the code 7 to 8 transition, at 1.17 and 0.73
 
 ## 7. Limits
 
-The unit's headroom at 1.62 V and -40 C is set by the tuning pair's tail voltage, not by the DAC. A wider tuning pair, or a unit with less degeneration drop, would restore it. The runs above use an ideal sink at ibias, since the bias_dist input of that commit held the pin at 23 mV at that corner. The redesigned input holds it at 715 mV there, where the fixture's transistor sink delivers its 50 uA within 1 % (doc/bias_dist.md), but these runs have not been repeated with it. The high-resistance poly corner of the ss_cold and ss_hot sign-off corners is not covered by these runs.
+The unit's headroom at 1.62 V and -40 C is set by the tuning pair's tail voltage, not by the DAC. A wider tuning pair, or a unit with less degeneration drop, would restore it. The runs above use an ideal sink at ibias, since the bias_dist input of that commit held the pin at 23 mV at that corner. The present input holds it at 398 mV there, where the fixture's transistor sink delivers 48.23 uA, 3.5 % under 50 uA (doc/bias_dist.md), but these runs have not been repeated with it. The high-resistance poly corner of the ss_cold and ss_hot sign-off corners is not covered by these runs.

@@ -86,4 +86,8 @@ The crossing run (make crossings, schematic, at the commit before the leaves wer
 
 ## 22. Reference sink starved at ss_cold
 
-At ss, 1.62 V, -40 C with high passives, bias_dist held ibias at 74 mV on the fixture's sink, which then drew 39.75 uA instead of 50 uA, so the macro ran on 79 % of its bias (benches/blocks/bias_input.sp, schematic). With an ideal sink the pin fell to 15 mV below vss. The cause was the input's stack under vdd: the source-gate drop of a standard pfet_01v8 (1.29 V at that corner) plus the 0.3 V across RC, which carried the reference and biased the cascodes. The same design also left MP1 and MP2 5 mV inside triode at ff_hot. The mirror and cascode devices are now pfet_01v8_lvt, the pin is taken from pg through an lvt input switch, and the cascode gate line has its own leg fed from ngate. The pin now sits at 715 mV at ss_cold, the sink draws 49.99 uA, and every pfet of the mirrors and cascodes keeps at least 40 mV of saturation margin at the four corners (doc/bias_dist.md).
+At ss, 1.62 V, -40 C with high passives, bias_dist held ibias at 74 mV on the fixture's sink, which then drew 39.75 uA instead of 50 uA, so the macro ran on 79 % of its bias (benches/blocks/bias_input.sp, schematic). With an ideal sink the pin fell to 15 mV below vss. The cause was the input's stack under vdd: the source-gate drop of the 16/0.5 um pfet_01v8 (1.29 V at that corner) plus the 0.3 V across RC, which carried the reference and biased the cascodes. The same design also left MP1 and MP2 5 mV inside triode at ff_hot. The pin is now taken from pg through the input switch, and the cascode gate line has its own leg fed from ngate, which removes RC. A first version of this input used pfet_01v8_lvt mirrors and cascodes and held the pin at 715 mV, but the specification calls for pfet_01v8 mirrors, so it was replaced. With standard devices, wide 40/0.5 um mirrors, 96/0.25 um cascodes and a standard nfet switch, the pin sits at 398 mV at ss_cold and the sink draws 48.23 uA, 3.5 % short, because the sink's output conductance lowers its current under 0.65 V. Every pfet of the mirrors and cascodes keeps at least 88 mV of saturation margin at the four corners (doc/bias_dist.md).
+
+## 23. Late bias start-up with a wide standard input
+
+With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg, the band bench's oscillator did not settle in its 55 to 80 ns window at tt, ss_cold and ss_hot (`signoff sim signoff/enkwad.toml band`, no zero crossing of I, tones of 26.7 dB at tt), although the block bench met its 75 ns settling. ngate was still under 12 % of its final value 15 ns after bias_en, when core_en rises in the static benches, and later overshot to 135 to 159 %. Two causes added up. The sink slews the gate of five wide devices from vdd, and the wide MPB charged pc above its final value before ngate rose, so the cascodes blocked the legs. The mirrors are now 40/0.5 um and MPB is 1.5/1 um on about 6 uA. ngate then reaches at least 90.7 % of its final value 15 ns after bias_en and settles to 1 % within 26 ns at every corner, and the band figures stay within 1 MHz and 14 mV of those of the lvt design.

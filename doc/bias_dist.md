@@ -36,6 +36,10 @@ The bench runs through its own configuration, which signoff run never reads, at 
 
     signoff sim benches/blocks/bias_input.toml bias_input --corner tt,ss_cold,ss_hot,ff_hot --schematic
 
+benches/blocks/bias_input_crossings.toml runs the same bench at the five crossings of the macro's crossing configuration (ff_lowv, ff_cold, ss_cold_rclow, ss_hot_rclow, ff_hot_rchigh):
+
+    signoff sim benches/blocks/bias_input_crossings.toml bias_input --corner ff_lowv,ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh --schematic
+
 Note that the fixture's sink is not an ideal source. Its output conductance gives 47.97 uA with 0.3 V on its drain and 52.27 uA with 1.2 V at ss_cold, and it draws exactly 50 uA only near its own gate voltage (0.67 V at tt, 0.72 V at ss_cold, 0.62 V at ff_hot). At ss_cold it stays within 1 % of 50 uA for a pin voltage from about 0.65 to 0.83 V.
 
 ## 4. Results
@@ -79,6 +83,8 @@ With the ideal 50 uA sink the mirror alone gives the figures below.
 The final design holds the pin 398 mV above vss at ss_cold on the transistor sink. That is under the range where the sink draws 50 uA within 1 % (Section 3), so the sink draws 48.23 uA there, 3.5 % short, and the legs deliver 192.4 uA, 3.8 % short of 200 uA. At tt the sink draws 50.15 uA (0.3 % over), at ss_hot 49.74 uA (0.5 % under) and at ff_hot 51.44 uA (2.9 % over). With the ideal sink the leg current at tt is 0.15 % under 200 uA. Every pfet of the mirrors and cascodes is saturated at the four corners. The smallest margin, 88 mV, is that of MP2C at ss_hot, where vdd less ngate is smallest. MP1 keeps at least 158 mV.
 
 In power-down both copies hold the pin within 16 mV of vss. The final cell draws 0.1 nA from vdd at tt and 15 nA at ff_hot, against 0.22 uA for the lvt design. After enable, pg settles to 1 % within 25 ns, ngate within 26 ns and pc within 55 ns at every corner. ss_cold is the slowest corner for pg and ngate, and ss_hot for pc. 15 ns after enable ngate has reached 90.7 % of its final value at ss_cold and over 99 % at the other corners, and it overshoots by at most 4.2 % (ss_cold). The lvt design, run with the same lines added to its bench, reached 91.0 to 99.0 % at 15 ns, with ff_hot the lowest. The running supply current of the cell is 246 to 263 uA over the corners, of which about 6 uA is the pc leg.
+
+At the five crossings the final design holds the pin at 398 mV or more (ss_cold_rclow) on the transistor sink, and every pfet of the mirrors and cascodes keeps at least 128 mV of margin (MP2 at ss_cold_rclow). ngate settles to 1 % within 27 ns and pc within 59 ns, and 15 ns after enable ngate has reached at least 92.4 % of its final value. The lvt and first designs were not run at the crossings.
 
 ## 5. Macro figures
 

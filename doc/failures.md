@@ -90,4 +90,4 @@ At ss, 1.62 V, -40 C with high passives, bias_dist held ibias at 74 mV on the fi
 
 ## 23. Late bias start-up with a wide standard input
 
-With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg, the band bench's oscillator did not settle in its 55 to 80 ns window at tt, ss_cold and ss_hot (`signoff sim signoff/enkwad.toml band`, no zero crossing of I, tones of 26.7 dB at tt), although the block bench met its 75 ns settling. ngate was still under 12 % of its final value 15 ns after bias_en, when core_en rises in the static benches, and later overshot to 135 to 159 %. Two causes added up. The sink slews the gate of five wide devices from vdd, and the wide MPB charged pc above its final value before ngate rose, so the cascodes blocked the legs. The mirrors are now 40/0.5 um and MPB is 1.5/1 um on about 6 uA. ngate then reaches at least 90.7 % of its final value 15 ns after bias_en and settles to 1 % within 26 ns at every corner, and the band figures stay within 1 MHz and 14 mV of those of the lvt design.
+With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg, the band bench's oscillator did not settle in its 55 to 80 ns window at tt, ss_cold and ss_hot (`signoff sim signoff/enkwad.toml band` on those uncommitted sizes, no zero crossing of I, tones of 26.7 dB at tt), although the block bench met its 75 ns settling. ngate was still under 12 % of its final value 15 ns after bias_en, when core_en rises in the static benches, and later overshot to 135 to 159 %. Two causes added up. The sink slews the gate of five wide devices from vdd, and the wide MPB charged pc above its final value before ngate rose, so the cascodes blocked the legs. The mirrors are now 40/0.5 um and MPB is 1.5/1 um on about 6 uA. ngate then reaches at least 90.7 % of its final value 15 ns after bias_en and settles to 1 % within 26 ns at every corner, and the band figures stay within 1 MHz and 14 mV of those of the lvt design.

@@ -107,4 +107,22 @@ The macro figures of the three designs are compared below. The band figures are 
 | Power-down current, ff_hot (uA) | at most 5 | 0.458 | 0.674 | 0.472 |
 | Supply current, tt, code 8 (mA) | at most 19 | 11.98 | 12.85 | 12.50 |
 
-At ss_cold the macro now receives 96 % of its nominal bias, against 79 % for the first design and 99 % for the lvt design, which sets the amplitude and code 15 there between the two. At tt the fixture's sink draws 0.3 % more than 50 uA, against 2.9 % for the lvt design, and the supply current falls back by 0.35 mA. Code 0 at ff_hot, an open row, is 2.39869 GHz, against 2.39855 GHz for the first design and 2.39873 GHz for the lvt design, each run on this machine. The power-down current is within 14 nA of the first design's, since the standard legs leak far less than the lvt legs. The wake runs give a frequency error of 0.0001 % and an amplitude error of 0.001 % at ready, which the wake rows accept. The settling of the gate lines inside the macro was not measured separately, only in the block bench of Section 3. The macro's static benches raise core_en 15 ns after bias_en, while the sequencer waits 75 to 100 ns, so the band rows, not the wake rows, set how fast the bias must start.
+At ss_cold the macro now receives 96 % of its nominal bias, against 79 % for the first design and 99 % for the lvt design, which sets the amplitude and code 15 there between the two. At tt the fixture's sink draws 0.3 % more than 50 uA, against 2.9 % for the lvt design, and the supply current falls back by 0.35 mA. Code 0 at ff_hot, an open row, is 2.39869 GHz, against 2.39855 GHz for the first design and 2.39873 GHz for the lvt design, each run on this machine. The power-down current is within 14 nA of the first design's, since the standard legs leak far less than the lvt legs. The wake runs give a frequency error of 0.0001 % and an amplitude error of 0.001 % at ready, which the wake rows accept. The settling of the gate lines inside the macro was not measured separately, only in the block bench of Section 3.
+
+The final design was also run through the rows below, which share the static benches' early start. The quadrature run used 2 samples in place of the row's 30, so it shows only that the samples oscillate, not the spread. The code step ran through benches/sweep.py by hand with the tt header and netlist of the band run above, three runs at a time.
+
+    signoff sim signoff/enkwad_checks.toml forced
+    signoff sim signoff/enkwad_checks.toml tone
+    signoff sim signoff/enkwad.toml quad --samples 2
+    python3 benches/sweep.py steps --header HEADER --netlist NETLIST --folder FOLDER --jobs 3
+
+Their figures are listed below.
+
+| Row | Limit | Final |
+|---|---|---|
+| forced_mode, tt, ss_cold, ss_hot, ff_hot and ss_cold_rclow | at most 0 wrong-mode starts | 0 |
+| single_tone_crossing, ss_cold_rclow (dB) | at least 30 | 59.7 |
+| quadrature_error, tt, 2 samples (deg) | -4 to 4 | 1.67 |
+| code_step, tt (MHz) | at most 30 | 25.22 (code 0 to 1) |
+
+The macro's static benches raise core_en 15 ns after bias_en, while the sequencer waits 75 to 100 ns, so the band rows, not the wake rows, set how fast the bias must start.

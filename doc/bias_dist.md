@@ -34,11 +34,11 @@ benches/blocks/bias_input.sp holds two copies of the cell on supplies of their o
 
 The bench runs through its own configuration, which signoff run never reads, at each corner:
 
-    signoff sim benches/blocks/bias_input.toml bias_input --corner tt,ss_cold,ss_hot,ff_hot --schematic
+    signoff sim signoff/bias/bias_input.toml bias_input --corner tt,ss_cold,ss_hot,ff_hot --schematic
 
-benches/blocks/bias_input_crossings.toml runs the same bench at the five crossings of the macro's crossing configuration (ff_lowv, ff_cold, ss_cold_rclow, ss_hot_rclow, ff_hot_rchigh):
+signoff/bias/bias_input_crossings.toml runs the same bench at the five crossings of the macro's crossing configuration (ff_lowv, ff_cold, ss_cold_rclow, ss_hot_rclow, ff_hot_rchigh):
 
-    signoff sim benches/blocks/bias_input_crossings.toml bias_input --corner ff_lowv,ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh --schematic
+    signoff sim signoff/bias/bias_input_crossings.toml bias_input --corner ff_lowv,ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh --schematic
 
 Note that the fixture's sink is not an ideal source. Its output conductance gives 47.97 uA with 0.3 V on its drain and 52.27 uA with 1.2 V at ss_cold, and it draws exactly 50 uA only near its own gate voltage (0.67 V at tt, 0.72 V at ss_cold, 0.62 V at ff_hot). At ss_cold it stays within 1 % of 50 uA for a pin voltage from about 0.65 to 0.83 V.
 

@@ -93,7 +93,7 @@ Because the RTL has no delays, every low pulse of enable sets the latch, and eve
 
 ### 6.2 Reset test
 
-The power-down latch has no start state of its own, so enable must be low while vdd comes up (Design review of the plan, R12). tb/wake_seq_reset_tb.sv starts a separate sequencer for each power-up case below. Every net starts at X as in Icarus, the drivers start at time 0 with code 4'b1010, and the nine output bits of each case are read at 300 ns. The cases with enable high at power-up are the known limitation of R12. They are printed, but no row judges them.
+The power-down latch has no start state of its own, so enable must be low while vdd comes up (doc/design_review.rst, R12). tb/wake_seq_reset_tb.sv starts a separate sequencer for each power-up case below. Every net starts at X as in Icarus, the drivers start at time 0 with code 4'b1010, and the nine output bits of each case are read at 300 ns. The cases with enable high at power-up are the known limitation of R12. They are printed, but no row judges them.
 
 | Case | Unknown output bits | Judged |
 |---|---|---|

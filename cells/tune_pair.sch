@@ -8,7 +8,7 @@ T {tune_pair  tuning pair steering the secondary current} -200 -420 0 0 0.3 0.3 
 T {The gates are driven by the other tank, so the secondary current is in
 quadrature with this tank and sets both the coupling and the frequency.
 The series resistors and the pair's gate capacitance give a running lag
-of about 4 degrees on the drawn cell. While acquire is high the nfet
+of about 6 to 7 degrees on the drawn cell. While acquire is high the nfet
 bridges the lag capacitors' lower plates, a virtual ground for the
 differential drive, which raises the lag to about 12 degrees and makes
 the mode with Q leading I unstable at full tuning current. The gates swing
@@ -31,21 +31,21 @@ C {lab_pin.sym} 260 -30 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=gate_n}
 C {lab_pin.sym} 260 30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 260 0 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} -60 -160 0 0 {name=RP[1:0] L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
-T {two 5.73 x 1.4 um in parallel, about 76 ohm: with the
-pair's gate and the drawn wiring, about 4 degrees at
-2.5 GHz while running, which keeps the top of the band
-at the slow corners; the lag in acquisition comes from
-the bridged capacitors} -200 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -60 -160 0 0 {name=RP L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {5.73 x 1.4 um, about 150 ohm: with the pair's gate and
+the drawn wiring, about 6 to 7 degrees at 2.5 GHz while
+running, which keeps the top of the band at the slow
+corners; the lag in acquisition comes from the bridged
+capacitors} -200 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 -190 0 0 {name=l21 lab=drive_p}
 C {lab_pin.sym} -60 -130 0 0 {name=l22 lab=gate_p}
 C {lab_pin.sym} -80 -160 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 240 -160 0 0 {name=RN[1:0] L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 240 -160 0 0 {name=RN L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -190 0 0 {name=l31 lab=drive_n}
 C {lab_pin.sym} 240 -130 0 0 {name=l32 lab=gate_n}
 C {lab_pin.sym} 220 -160 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -160 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {12 x 12 um, about 295 fF: bridged in acquisition,
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -160 0 0 {name=CP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {6 x 6 um, about 76 fF: bridged in acquisition,
 raises the lag to about 12 degrees} 540 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -190 0 0 {name=l41 lab=gate_p}
 C {lab_pin.sym} 500 -130 0 0 {name=l42 lab=lag_p}
@@ -55,7 +55,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {switch 12/0.15 across the lower plates: about
 400 ohm on with its channel at the tail level,
-about the two capacitors' reactance in series} 540 -100 0 0 0.2 0.2 {}
+a quarter of the two capacitors in series} 540 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -70 0 1 {name=l43 lab=lag_p}
 C {lab_pin.sym} 460 -40 0 0 {name=l44 lab=acquire}
 C {lab_pin.sym} 500 -10 0 1 {name=l45 lab=lag_n}
@@ -67,17 +67,17 @@ the supply and the switch never forward-biases a junction} 540 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -130 0 0 {name=l47 lab=lag_p}
 C {lab_pin.sym} 380 -70 0 0 {name=l48 lab=tail}
 C {lab_pin.sym} 360 -100 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -160 0 0 {name=CN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -160 0 0 {name=CN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -190 0 0 {name=l51 lab=gate_n}
 C {lab_pin.sym} 900 -130 0 0 {name=l52 lab=lag_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 -100 0 0 {name=RBN L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -130 0 0 {name=l57 lab=lag_n}
 C {lab_pin.sym} 780 -70 0 0 {name=l58 lab=tail}
 C {lab_pin.sym} 760 -100 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 500 140 0 0 {name=RT[4:0] L=10 model=res_high_po_5p73 spiceprefix=X mult=1}
-T {five 5.73 x 10 um in parallel, about 128 ohm: damps the
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 140 0 0 {name=RT[4:0] L=3.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {five 5.73 x 3.2 um in parallel, about 50 ohm: damps the
 secondary's common mode, which the pair would otherwise
-sustain near 6.5 GHz at low passives; drops 0.5 V at code 15} 540 120 0 0 0.2 0.2 {}
+sustain near 6.5 GHz at low passives; drops 0.2 V at code 15} 540 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 110 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 500 170 0 0 {name=l62 lab=tap}
 C {lab_pin.sym} 480 140 0 0 {name=l63 lab=vss}

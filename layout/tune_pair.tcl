@@ -253,42 +253,41 @@ set rb_tail 27.55
 rect metal4 -0.6 -4.5 0.6 $rb_tail
 
 # ------------------------------------------------------------------------------
-# Gate resistors, two strips in parallel on each side
+# Gate resistors with their dummies
 # ------------------------------------------------------------------------------
 
 # Four strips 6.13 um wide, 0.2 um apart, rp and rn either side of x = 0.
 # The heads stop 0.22 um inside each strip's sides and span y = 16.96 to
-# 19.0 (gates) and 20.36 to 22.4 (drives).
+# 19.0 (gates, dummy) and 20.36 to 22.4 (drives, dummy).
 set gate_row 16.9
-device rp  sky130_fd_pr__res_high_po_5p73 -6.03  $gate_row l 1.4 guard 0
-device rn  sky130_fd_pr__res_high_po_5p73  0.3   $gate_row l 1.4 guard 0
-device rp2 sky130_fd_pr__res_high_po_5p73 -12.36 $gate_row l 1.4 guard 0
-device rn2 sky130_fd_pr__res_high_po_5p73  6.63  $gate_row l 1.4 guard 0
+device rp       sky130_fd_pr__res_high_po_5p73 -6.03  $gate_row l 1.4 guard 0
+device rn       sky130_fd_pr__res_high_po_5p73  0.3   $gate_row l 1.4 guard 0
+device rp_dummy sky130_fd_pr__res_high_po_5p73 -12.36 $gate_row l 1.4 guard 0
+device rn_dummy sky130_fd_pr__res_high_po_5p73  6.63  $gate_row l 1.4 guard 0
 
-# outer strips joined to the inner ones across the gap, at both heads
+# dummies: both heads strapped down to a tap under the strip
 foreach sign {-1 1} {
-    rect metal1 [expr {$sign * 6.0}] 17.2 [expr {$sign * 7.1}] 18.8
-    rect metal1 [expr {$sign * 6.0}] 20.6 [expr {$sign * 7.1}] 22.2
+    substrate_tap [expr {min($sign * 6.85, $sign * 12.14)}] [expr {$gate_row - 0.91}] \
+                  [expr {max($sign * 6.85, $sign * 12.14)}] [expr {$gate_row - 0.5}]
+    rect metal1 [expr {$sign * 12.34}] [expr {$gate_row - 0.91}] [expr {$sign * 11.96}] 22.4
 }
 
 # drive_p and drive_n from the outer ends of the upper heads to the side edges
 set drive_y 23.5
-set edge 26.8
 foreach sign {-1 1} {
     rect metal1 [expr {$sign * 5.4}] 22.0 [expr {$sign * 5.8}] [expr {$drive_y + 0.4}]
-    rect metal1 [expr {$sign * 5.4}] $drive_y [expr {$sign * $edge}] [expr {$drive_y + 0.4}]
+    rect metal1 [expr {$sign * 5.4}] $drive_y [expr {$sign * 22.0}] [expr {$drive_y + 0.4}]
 }
 
 # ------------------------------------------------------------------------------
 # Lag capacitors, the bottom plate strip facing out
 # ------------------------------------------------------------------------------
 
-# 12 x 12 um plates, 13.86 by 12.4 um with the strip, top edge at y = 23.2
-device cp sky130_fd_pr__cap_mim_m3_1 -26.62 10.8 w 12 l 12
+device cp sky130_fd_pr__cap_mim_m3_1 -20.62 16.8 w 6 l 6
 select cell cp
 sideways
 select clear
-device cn sky130_fd_pr__cap_mim_m3_1 12.76 10.8 w 12 l 12
+device cn sky130_fd_pr__cap_mim_m3_1 12.76 16.8 w 6 l 6
 
 # top plates to the outer ends of the gate heads on metal 4
 foreach sign {-1 1} {
@@ -336,7 +335,7 @@ rect viali    -3.48 [expr {$bar_top - 0.3}] -3.31 [expr {$bar_top - 0.13}]
 rect metal1   -3.545 [expr {$bar_top - 0.36}] -3.245 [expr {$bar_top + 0.5}]
 via via1 -3.395 [expr {$bar_top + 0.36}]
 rect metal2 -3.6 [expr {$bar_top + 0.1}] -3.2 [expr {$switch_row + 6.25}]
-rect metal2 -3.6 [expr {$switch_row + 5.95}] $edge [expr {$switch_row + 6.25}]
+rect metal2 -3.6 [expr {$switch_row + 5.95}] 22.0 [expr {$switch_row + 6.25}]
 
 # substrate tap below the switch
 substrate_tap $switch_left [expr {$switch_row - 0.95}] $switch_right [expr {$switch_row - 0.54}] 0
@@ -403,7 +402,7 @@ foreach sign {-1 1} {
 
 set rt_row    32.8
 set rt_pitch  6.33
-set rt_length 10.0
+set rt_length 3.2
 set rt_rise   [expr {$rt_length - 0.51}]
 for {set k 0} {$k < 7} {incr k} {
     set x [expr {-21.85 + $k * $rt_pitch}]
@@ -427,13 +426,13 @@ foreach x [list -21.85 [expr {-21.85 + 6 * $rt_pitch}]] {
 # Ports, in the schematic's order
 # ------------------------------------------------------------------------------
 
-pin drive_p metal1 [expr {-$edge}] $drive_y [expr {0.4 - $edge}] [expr {$drive_y + 0.4}]
-pin drive_n metal1 [expr {$edge - 0.4}] $drive_y $edge [expr {$drive_y + 0.4}]
+pin drive_p metal1 -22.0 $drive_y -21.6 [expr {$drive_y + 0.4}]
+pin drive_n metal1  21.6 $drive_y  22.0 [expr {$drive_y + 0.4}]
 pin sp      metal3 $drain_left -4.5 -4.4 -4.0
 pin sn      metal3 4.4 -4.5 $drain_right -4.0
 pin tap     metal1 -1.0 [expr {$rt_row + 0.5}] 1.0 [expr {$rt_row + 1.5}]
 pin tail    metal4 -0.6 -4.5 0.6 -4.0
-pin acquire metal2 [expr {$edge - 0.4}] [expr {$switch_row + 5.95}] $edge [expr {$switch_row + 6.25}]
+pin acquire metal2 21.6 [expr {$switch_row + 5.95}] 22.0 [expr {$switch_row + 6.25}]
 pin vdd     metal1 -1.0 [expr {$rt_row + $rt_rise + 4.5}] 1.0 [expr {$rt_row + $rt_rise + 5.2}]
 pin vss     metal1 -3.34 -4.5 -2.3 -4.0
 

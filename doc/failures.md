@@ -83,3 +83,7 @@ With the three leaves drawn, code 15 fell to 2.466 GHz at ss_hot (band bench, ex
 ## 21. Second tone at the crossing of slow devices and low passives
 
 The crossing run (make crossings, schematic, at the commit before the leaves were drawn) put a 3.91 GHz tone 25.4 dB under the carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone. With the drawn leaves and the 152 ohm gate resistors it rose to 17 dB under the carrier. It is the secondaries' common-mode oscillation of entry 14, here near 6.5 GHz, mixed with the carrier: low capacitance raises its frequency, low resistance lowers the damping of the 20 ohm tap resistor, and cold devices add gain. A 30 ohm tap left the tone 26 dB down. A 50 ohm tap (five res_high_po_5p73 of L = 3.2 um) puts it 57 dB down at that crossing, and the band stays within 0.2 % at the four corners (benches/sweep.py band on scratch copies of the extracted netlist). The schematic alone, without the drawn wiring's lag, still carries the tone 19.3 dB down at ss_cold, code 15 (doc/tuning_pair.md, Section 5.5).
+
+## 22. Band attempt 4, a smaller running lag on the drawn cell
+
+Code 0 at ff_hot is 2.399 GHz, over its 2.38 GHz limit, while code 15 at ss_hot has only 0.4 % to spare, so the band must widen at the slow corners' top before tank capacitance can move it down. Each gate resistor of tune_pair became two 1.4 um strips in parallel (152 to 76 ohm), with 12 x 12 um lag capacitors that keep the acquisition lag at 12.4 degrees (tt, extracted). On a scratch copy of the extracted netlist code 15 at ss_hot rose from 2.510 to 2.533 GHz, but the secondaries' common-mode oscillation of entry 14 returned at code 15, 16.8 dB below the carrier at ss_cold_rclow, since the running lag had been damping it. A 128 ohm tap damped it again. With tank_cap at 11.15 um, the drawn cell at commit 5929ff7 met both band rows at the four corners (2.373 GHz at ff_hot, 2.506 GHz at ss_hot, band bench), and the tone, forced-mode and step rows. The model bench then put the phase noise at ff_hot, code 15, at -99.3 dBc/Hz, over the -100 dBc/Hz limit, because with less lag the top codes follow the noise of r more steeply and the amplitude falls. With the tap back at 50 ohm it was still -99.97 dBc/Hz. The change was reverted, and code0_frequency stays open (doc/tuning_pair.md, Section 5.6).

@@ -158,3 +158,35 @@ A switch from each lower plate to vss, with the plates held at the tail level wh
 ### 5.5 Tap of 50 ohm
 
 With the 50 ohm tap, the drawn leaves hold every other tone at least 58.7 dB below the carrier at the four corners (`signoff sim signoff/enkwad.toml band`, commit 8bc6c06) and at least 57.3 dB at the crossings (doc/crossings.md). The schematic of the same design, with no wiring, still carries the tone at ss_cold, code 15, 19.3 dB below the carrier, while tt is 69.5 dB down (`signoff sim ... band --schematic`). The margin against the common-mode loop therefore rests on about 2 degrees of running lag that the drawn gate and plate wiring adds. The sign-off rows simulate the extracted cell, so they hold the drawn circuit; a change of the gate wiring must be checked against the tone.
+
+### 5.6 Gate resistors of 76 ohm, not kept
+
+With the 152 ohm resistors on the drawn core, code 15 at ss_hot sits 0.4 % above its limit and code 0 at ff_hot 0.8 % above its own, so the band must widen at the slow corners' top before tank capacitance can set it lower. A smaller running lag was tried for that. The first runs were scratch edits of the extracted netlist that `signoff sim signoff/enkwad.toml band` wrote, run with `python3 benches/sweep.py band --header HEADER --netlist CELLS --jobs 2` on that run's corner header. Doubling each gate resistor in parallel, with 12 x 12 um lag capacitors, raised code 15 at ss_hot from 2.510 to 2.533 GHz and moved code 0 at ff_hot from 2.399 to 2.393 GHz. The common-mode oscillation of Section 5.1 then came back at code 15, 29.2 dB below the carrier at ss_cold and 16.8 dB at ss_cold_rclow. The tap resistance it needed at ss_cold_rclow, code 15, is listed below (same scratch netlist).
+
+| Gate resistors | Tap | Tone at code 15, ss_cold_rclow |
+|---|---|---|
+| 76 ohm | 50 ohm | 16.8 dB |
+| 76 ohm | 85 ohm | 28.1 dB |
+| 76 ohm | 127 ohm | 68.2 dB |
+| 102 ohm, one strip of L = 0.51 um, 9 x 9 um capacitors | 50 ohm | 20.0 dB |
+
+The cell was then drawn at commit 5929ff7 with the two resistors in the strips that had been the dummies, the larger capacitors beside the pair and tap resistors of L = 10 um (five in parallel, 128 ohm), and tank_cap grew from 11 to 11.15 um. `signoff run signoff/tune_pair.toml` passed DRC, LVS and steered_fundamental (1.278 at ff_hot). The lags of that cell (benches/blocks/tune_lag.sp on its extracted netlist, as in Section 4) are listed below.
+
+| Corner | Running | Acquisition | Lower plate while running |
+|---|---|---|---|
+| tt | 3.8 deg | 12.4 deg | 0.34 to 1.31 V |
+| ss_cold | 4.3 deg | 14.6 deg | 0.10 to 1.08 V |
+| ff_hot | 3.3 deg | 10.2 deg | 0.58 to 1.54 V |
+
+The band figures of that commit come from `signoff sim signoff/enkwad.toml band --corner C` (extracted gm pairs, tuning pairs and tail mirrors), against the same bench on the kept design. They are listed below.
+
+| Corner | Code 0, kept | Code 0, 76 ohm | Code 15, kept | Code 15, 76 ohm | Tone, 76 ohm | Smallest buffer amplitude, kept / 76 ohm |
+|---|---|---|---|---|---|---|
+| tt | 2.3303 GHz | 2.3047 GHz | 2.6383 GHz | 2.6354 GHz | 58.7 dB | 638.8 / 610.9 mV |
+| ss_cold | 2.2587 GHz | 2.2331 GHz | 2.5554 GHz | 2.5463 GHz | 60.4 dB | 493.2 / 470.5 mV |
+| ss_hot | 2.2544 GHz | 2.2291 GHz | 2.5102 GHz | 2.5060 GHz | 57.6 dB | 567.5 / 541.8 mV |
+| ff_hot | 2.3986 GHz | 2.3734 GHz | 2.7183 GHz | 2.7193 GHz | 59.0 dB | 690.9 / 630.3 mV |
+
+Both band rows were met, by 0.28 % at ff_hot and 0.24 % at ss_hot. At the same commit the tone bench of signoff/enkwad_checks.toml gave 58.7 dB at ss_cold_rclow, the forced bench gave wrong_mode_starts = 0 at ss_hot, ff_hot and ss_cold_rclow, the largest step at tt was 26.06 MHz (steps bench), and the device-voltage bench left the tuning pairs at 1.61 V at most. The crossings of doc/crossings.md still put code 0 at 2.385 GHz at ff_cold and 2.383 GHz at ss_cold_rclow (band bench only).
+
+The model bench (`signoff sim signoff/enkwad.toml model --corner ff_hot`, same commit) gave -99.3 dBc/Hz at code 15, against the -100 dBc/Hz of phase_noise and the -100.8 of the kept design. The noise of r rose from -102.8 to -101.0 dBc/Hz, because the frequency at the top codes moves more with r when the lag is smaller, and the tank's own term rose from about -105.1 to -104.3 dBc/Hz with the lower amplitude. The same bench with the tap of that netlist set back to 50 ohm still gave -99.97 dBc/Hz, so the lag itself, not the tap, costs the row. The change was therefore reverted. The MIM share would have been about 51 % of the tank (255 of about 502 fF at tt, from the model's capacitance), as it already is with the kept cell (249 of 491 fF), against the 45 % of the architecture (Section 4, Band).

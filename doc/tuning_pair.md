@@ -189,4 +189,4 @@ The band figures of that commit come from `signoff sim signoff/enkwad.toml band 
 
 Both band rows were met, by 0.28 % at ff_hot and 0.24 % at ss_hot. At the same commit the tone bench of signoff/enkwad_checks.toml gave 58.7 dB at ss_cold_rclow, the forced bench gave wrong_mode_starts = 0 at ss_hot, ff_hot and ss_cold_rclow, the largest step at tt was 26.06 MHz (steps bench), and the device-voltage bench left the tuning pairs at 1.61 V at most. The crossings of doc/crossings.md still put code 0 at 2.385 GHz at ff_cold and 2.383 GHz at ss_cold_rclow (band bench only).
 
-The model bench (`signoff sim signoff/enkwad.toml model --corner ff_hot`, same commit) gave -99.3 dBc/Hz at code 15, against the -100 dBc/Hz of phase_noise and the -100.8 of the kept design. The noise of r rose from -102.8 to -101.0 dBc/Hz, because the frequency at the top codes moves more with r when the lag is smaller, and the tank's own term rose from about -105.1 to -104.3 dBc/Hz with the lower amplitude. The same bench with the tap of that netlist set back to 50 ohm still gave -99.97 dBc/Hz, so the lag itself, not the tap, costs the row. The change was therefore reverted. The MIM share would have been about 51 % of the tank (255 of about 502 fF at tt, from the model's capacitance), as it already is with the kept cell (249 of 491 fF), against the 45 % of the architecture (Section 4, Band).
+The model bench (`signoff sim signoff/enkwad.toml model --corner ff_hot`, same commit) gave -99.3 dBc/Hz at code 15, against the -100 dBc/Hz of phase_noise and the -100.8 that the same bench gives on the kept design at commit 0ac9218. The noise of r rose from -102.8 to -101.0 dBc/Hz, because the frequency at the top codes moves more with r when the lag is smaller, and the tank's own term rose from -105.2 to -104.3 dBc/Hz as the model's amplitude fell from 1.00 to 0.77 V. The same bench with the tap of that netlist set back to 50 ohm still gave -99.97 dBc/Hz, so the lag itself, not the tap, costs the row. The change was therefore reverted. The MIM share would have been about 51 % of the tank (255 of about 502 fF at tt, from the model's capacitance), as it already is with the kept cell (249 of 491 fF), against the 45 % of the architecture (Section 4, Band).

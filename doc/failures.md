@@ -91,3 +91,7 @@ At ss, 1.62 V, -40 C with high passives, bias_dist held ibias at 74 mV on the fi
 ## 23. Late bias start-up with a wide standard input
 
 With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg, the band bench's oscillator did not settle in its 55 to 80 ns window at tt, ss_cold and ss_hot (`signoff sim signoff/enkwad.toml band` on those uncommitted sizes, no zero crossing of I, tones of 26.7 dB at tt), although the block bench met its 75 ns settling. ngate was still under 12 % of its final value 15 ns after bias_en, when core_en rises in the static benches, and later overshot to 135 to 159 %. Two causes added up. The sink slews the gate of five wide devices from vdd, and the wide MPB charged pc above its final value before ngate rose, so the cascodes blocked the legs. The mirrors are now 40/0.5 um and MPB is 1.5/1 um on about 6 uA. ngate then reaches at least 90.7 % of its final value 15 ns after bias_en and settles to 1 % within 26 ns at every corner, and the band figures stay within 1 MHz and 14 mV of those of the lvt design.
+
+## 24. Band attempt 4, a smaller running lag on the drawn cell
+
+Code 0 at ff_hot is 2.399 GHz, over its 2.38 GHz limit, while code 15 at ss_hot has only 0.4 % to spare, so the band must widen at the slow corners' top before tank capacitance can move it down. Each gate resistor of tune_pair became two 1.4 um strips in parallel (152 to 76 ohm), with 12 x 12 um lag capacitors that keep the acquisition lag at 12.4 degrees (tt, extracted). On a scratch copy of the extracted netlist code 15 at ss_hot rose from 2.510 to 2.533 GHz, but the secondaries' common-mode oscillation of entry 14 returned at code 15, 16.8 dB below the carrier at ss_cold_rclow, since the running lag had been damping it. A 128 ohm tap damped it again. With tank_cap at 11.15 um, the drawn cell at commit 5929ff7 met both band rows at the four corners (2.373 GHz at ff_hot, 2.506 GHz at ss_hot, band bench), and the tone, forced-mode and step rows. The model bench then put the phase noise at ff_hot, code 15, at -99.3 dBc/Hz, over the -100 dBc/Hz limit, because with less lag the top codes follow the noise of r more steeply and the amplitude falls. With the tap back at 50 ohm it was still -99.97 dBc/Hz. The change was reverted, and code0_frequency stays open (doc/tuning_pair.md, Section 5.6).

@@ -24,7 +24,7 @@ The plan was read before design work by reviewers who had no part in it, in thre
    * - R2
      - The kit's MIM moves +13.3 % and -12.4 % between corners, which put code 15 below 2.50 GHz at the slow corners.
      - Serious
-     - tank_cap is 11 x 11 um, under 45 % of the tank. The band is budgeted with the kit's spread.
+     - tank_cap is 11 x 11 um, about 250 fF. The model bench's tank capacitance with the pairs' loads is about 490 fF at tt, so the MIM is about half of the tank, over the plan's 45 %, and its spread alone moves the band by about 3 %. The band is budgeted with the kit's spread.
      - code0_frequency and code15_frequency at the four corners, and make crossings (doc/crossings.md). Code 0 is still above 2.38 GHz at ff_hot, 2.399 GHz on the drawn core (open).
    * - R3
      - Separate gate lines for the tails and the DAC give a relative noise of r = Itune / Icore of 6.1e-8 per root hertz and about -96.6 dBc/Hz at 1 MHz.

@@ -4,7 +4,7 @@ core tail mirror block bench
 * tail_match.sp  I to Q mismatch of the core tail currents
 * ==============================================================================
 
-.param iref = 192u
+.param iref = 200u
 .param drop = 0.92
 
 * ------------------------------------------------------------------------------
@@ -12,8 +12,8 @@ core tail mirror block bench
 * ------------------------------------------------------------------------------
 
 * bias_dist mirrors the 50 uA of ibias four times into one diode-connected unit
-* over its own degeneration resistor. 192 uA reaches it in the macro at tt,
-* which holds ngate at 1.036 V.
+* over its own degeneration resistor. About 200 uA reaches it at tt on the
+* transistor reference sink (benches/blocks/bias_input.sp).
 vsupply vdd 0 {vdd}
 iref    vdd ngate {iref}
 xmaster ngate ngate master 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2

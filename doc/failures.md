@@ -18,7 +18,7 @@ A trrandom current with 10 ps draws starting at 0 stopped the transient at the f
 
 ## 5. Reference sink out of saturation
 
-A W = 4 um, L = 1 um bench sink sank only 46.5 uA with ibias at 0.3 V (tt). The fixture sink is now 40/1 um. At ss_cold bias_dist holds ibias at 23 mV, which no transistor sink can serve; bias_dist needs more input compliance (pending).
+A W = 4 um, L = 1 um bench sink sank only 46.5 uA with ibias at 0.3 V (tt). The fixture sink is now 40/1 um. At ss_cold bias_dist holds ibias at 23 mV, which no transistor sink can serve; bias_dist needed more input compliance, which entry 22 gives it.
 
 ## 6. Sequencer and DAC block findings
 

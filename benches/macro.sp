@@ -1,7 +1,7 @@
 * ==============================================================================
 * macro.sp  enkwad whole macro at code 8 woken by its sequencer
 * ==============================================================================
-* From power-down until 60 ns after ready, which rises at 175 ns. The meter
+* From power-down until 41 ns after ready, which rises at 175 ns. The meter
 * reads the last 25 ns (benches/figures.py macro), and the supply current is
 * averaged over the same window.
 
@@ -23,8 +23,8 @@ set wr_vecnames
 set wr_singlescale
 set numdgt = 15
 save lo_ip lo_in lo_qp lo_qn vdd#branch
-tran 5p 236n 0 5p
-meas tran idd avg vdd#branch from=211n to=236n
+tran 5p 216n 0 5p
+meas tran idd avg vdd#branch from=191n to=216n
 let idd_ma = -idd * 1e3
 print idd_ma
 let vi = v(lo_ip) - v(lo_in)

@@ -1,9 +1,9 @@
 * ==============================================================================
 * wake.sp  enkwad wake-up from power-down with its sequencer
 * ==============================================================================
-* From power-down until 60 ns after ready, which rises 150 ns after the first
-* clock edge that sees enable. benches/sweep.py wake sets the code and the
-* enable time, and reads ready and the outputs.
+* From power-down until 40 ns after ready in the later enable phase. ready
+* rises 150 ns after the first clock edge that sees enable. benches/sweep.py
+* wake sets the code and the enable time, and reads ready and the outputs.
 
 .include $ROOT/netlist/wake_seq_cosim.spice
 .include $ROOT/benches/fixture.spice
@@ -26,7 +26,7 @@ set wr_vecnames
 set wr_singlescale
 set numdgt = 15
 save lo_ip lo_in lo_qp lo_qn ready enable
-tran 5p 260n 0 5p
+tran 5p 240n 0 5p
 let vi = v(lo_ip) - v(lo_in)
 let vq = v(lo_qp) - v(lo_qn)
 let ready = v(ready)

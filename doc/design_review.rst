@@ -104,7 +104,7 @@ The first landing was run on a clean clone and at every corner on the schematic.
      - .ci/run on a clean clone, which prints signoff/pending; the README's results table.
    * - 0.4
      - A 400 ns macro run took 12 minutes and the steps deck 21, for about 280 CPU-minutes in all.
-     - The sequencer benches end 60 ns after ready, steps and band run one ngspice a code in parallel, and the start-up noise runs only around core_en. The time step stays at 5 ps, the largest that agrees with a 5 ps run (doc/failures.md, entry 10).
+     - The sequencer benches end 40 ns after the later ready, steps and band run one ngspice a code in parallel, and the start-up noise runs only around core_en. The time step stays at 5 ps, the largest that agrees with a 5 ps run (doc/failures.md, entry 10).
      - The simulation times that .ci/run prints (scripts/run_times.py), recorded in the README.
    * - 0.5
      - Code 0 is above 2.38 GHz at tt and ff_hot.

@@ -41,7 +41,7 @@ The gm pair and both tuning-pair ports are left out of the .ac tank, since model
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/enkwad.toml model --corner C --out /tmp/h_model/run3_C` for each corner, at commit a4db0a8. Model figures are model, from block benches on the extracted gm pair, tuning pair and tail mirror with the other leaves as schematics. Macro figures are benches/static.sp on the same netlists, read by enkwad/measure.py from 46 to 58 ns. The frequencies at each code are listed below.
+The figures below come from `signoff sim signoff/enkwad.toml model --corner C --out /tmp/h_model/run3_C` for each corner, at commit a4db0a8. The CI run at commit 9818593, after the bias input was redesigned (doc/bias_dist.md), gives the figures of the datasheet (doc/datasheet.md, Section 8): a worst frequency error of 1.00 % (ss_cold, code 15) and a worst phase noise of -101.0 dBc/Hz (ff_hot, code 15). Model figures are model, from block benches on the extracted gm pair, tuning pair and tail mirror with the other leaves as schematics. Macro figures are benches/static.sp on the same netlists, read by enkwad/measure.py from 46 to 58 ns. The frequencies at each code are listed below.
 
 | Corner | Code 0 model / macro (GHz) | Code 5 | Code 10 | Code 15 | f_err_pct |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a ti
 
 ## 6. Planted fault
 
-tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. Sign-off plants it, rebuilds the cell netlists with make cells and expects spec:phase_noise to fail. In `signoff run signoff/enkwad.toml --only faults` at commit a20c9e4 the planted copy gave the phase noise below, while the model still followed the macro within 0.84 %. That run was stopped during its clean baseline of the whole specification, so the faults check itself printed no verdict.
+tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. Sign-off plants it, rebuilds the cell netlists with make cells and expects spec:phase_noise to fail. In `signoff run signoff/enkwad.toml --only faults` at commit a20c9e4 the planted copy gave the phase noise below, while the model still followed the macro within 0.84 %. That run was stopped during its clean baseline of the whole specification. The faults check of the CI run at commit 9818593 passed with every planted fault caught (3 of 3).
 
 | Corner | pn_1mhz_dbc | f_err_pct |
 |---|---|---|

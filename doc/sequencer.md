@@ -113,7 +113,7 @@ The figures below come from `signoff sim signoff/enkwad.toml seq_rtl` at commit 
 | unknown_outputs | 0 | sequencer_reset, at most 0 |
 | unknown_outputs_enable_high | 9 | none |
 
-The planted fault tests/faults/seq_ready_early.patch sets READY_STAGE to 4. With it the testbench reports 546 failures, every one of them on ready, which then rises at edge 6 (126 ns after enable in the early phase). The same count came from a patched copy through benches/seq_rtl.py and from the fault's own run under `signoff run signoff/enkwad.toml --only faults`, in which sequencer_bench read 546 at tt. That run was stopped during its clean reference run of every row, so the faults check gave no verdict.
+The planted fault tests/faults/seq_ready_early.patch sets READY_STAGE to 4. With it the testbench reports 546 failures, every one of them on ready, which then rises at edge 6 (126 ns after enable in the early phase). The same count came from a patched copy through benches/seq_rtl.py and from the fault's own run under `signoff run signoff/enkwad.toml --only faults`, in which sequencer_bench read 546 at tt. That run was stopped during its clean reference run of every row. The faults check of the CI run at commit 9818593 passed with every planted fault caught.
 
 ## 7. Build and benches
 

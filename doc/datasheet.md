@@ -42,11 +42,11 @@ The macro is specified over the conditions below. Each corner of sign-off combin
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um with their channels at 0.9 V, plus 20 fF of wire. The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells.
+Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um with their channels at 0.9 V, plus 20 fF of wire. The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells. The ibias pin sits between 0.40 V (ss_cold) and 0.99 V (ff_hot) above vss while running (doc/bias_dist.md), so the chip's bias generator must hold its 50 uA down to 0.4 V.
 
 ## 4. Results
 
-Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit CICOMMIT (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit 9818593 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Three planted faults are caught in CI: the tuning pairs wired with the wrong pol
 
 The main curves are shown below. Each is drawn by a committed script from the run named under it.
 
-Frequency and step against code at the four corners, from the steps bench at each corner (`make band-plot`, extracted). Dashed lines mark the limits of code 0, code 15 and the step.
+Frequency and step against code at the four corners, from the steps bench at each corner (`make band-plot` on the circuits of commit 9818593, extracted). Dashed lines mark the limits of code 0, code 15 and the step.
 
 ![band](plots/band.png)
 
@@ -120,7 +120,7 @@ The wake-up runs as listed below at 25 ns a clock cycle. Enable falling resets t
 | acquire falls, the code takes the pins' value | 100 to 125 ns |
 | ready rises, five cycles after synchronization | 150 to 175 ns |
 
-During acquisition the DAC is forced to code 15 and a gate lag of about 20 degrees is switched into the tuning pairs, so only the mode with Q lagging I grows. The code pins are read from the end of acquisition on. In power-down every flop is reset, the PMOS mirror gates are pulled to vdd, the NMOS gates to vss and ibias to vss.
+During acquisition the DAC is forced to code 15 and a gate lag of about 12 degrees (drawn cell, tt) is switched into the tuning pairs, so only the mode with Q lagging I grows. The code pins are read from the end of acquisition on. In power-down every flop is reset, the PMOS mirror gates are pulled to vdd, and their cascode gates, the NMOS gates and ibias to vss.
 
 ## 7. Sequencer
 
@@ -166,7 +166,7 @@ The items below are not met or not built, and stand in signoff/pending.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| code0_frequency | 2.399 GHz at ff_hot, limit 2.38 GHz | The corners spread the band by about 3 % at each end, and the frequency rises as the square root of the coupling, so a binary DAC within the 30 MHz step cannot reach the 1.14 ratio that the corners need. Four recorded attempts (doc/failures.md, entries 12, 15, 16 and 24) missed, and the fourth met the band only by raising the phase noise at ff_hot over its limit. |
+| code0_frequency | 2.399 GHz at ff_hot, limit 2.38 GHz | Against tt, code 0 rises by 2.9 % at ff_hot and code 15 falls by 4.8 % at ss_hot. The frequency rises roughly as the square root of 1 + k r / (g Q0), so the step falls from 25 to 14 MHz across the codes, and a binary DAC within the 30 MHz step cannot span the ratio of about 1.14 at tt that the corners need. Four recorded attempts (doc/failures.md, entries 12, 15, 16 and 24) missed, and the fourth met the band only by raising the phase noise at ff_hot over its limit. |
 | phase_noise_stretch | -101.0 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz | the noise of the tail and DAC units in r and a noise factor of 3.1 to 3.8 (model) |
 | device_voltages | 2.08 V on 129 devices across the supply at 1.98 V | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the logic, switch and bias devices that span it (doc/device_voltages.md) |
 
@@ -179,4 +179,14 @@ The following limits of the design and of its checks also apply.
 
 ## 10. Release
 
-RELEASE
+`signoff run --release` was run on every configuration in signoff/ in the clean clone of commit 9818593, after its CI run. The results are listed below.
+
+| Configuration | Verdict | What stops it |
+|---|---|---|
+| signoff/enkwad.toml | SIGNOFF FAIL | code0_frequency, 2.399 GHz at ff_hot against at most 2.38 GHz |
+| signoff/enkwad_checks.toml | SIGNOFF PASS | |
+| signoff/gm_pair.toml | SIGNOFF PASS | |
+| signoff/tail_mirror.toml | SIGNOFF PASS | |
+| signoff/tune_pair.toml | SIGNOFF PASS | |
+
+With --release the pending list excuses nothing, so the one spec item that misses fails the spec check of signoff/enkwad.toml. Every other check of that configuration passed: 20 of 21 spec items, the lock, and the faults check with the three planted faults caught. signoff lets a measured, unmet row stand at a release only through its out_of_reach key, with the records of three attempts, and that key belongs to the row in the locked limits file, which the project copies unchanged. The release is therefore not cut. The project's own open items of Section 9 are not judged by signoff and did not stop the run.

@@ -44,7 +44,7 @@ The datasheet (doc/datasheet.md) describes the macro, its ports and operating co
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.00 % | tt, 30 samples | drawn leaf | CI | met |
 | quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06 | met |
 | crossings | rows of the band and wake benches | all met but code 0 (up to 2.411 GHz at ff_cold) | five crossings | extracted | make crossings (doc/crossings.md), before the bias input was rebuilt | code 0 not met |
-| device voltages | kit ratings | 2.08 V on 129 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 8bc6c06 | not met, pending |
+| device voltages | kit ratings | 2.08 V on 127 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages on the circuits of 9818593 | not met, pending |
 
 DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are caught: tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit 9818593, extracted).
 

@@ -80,7 +80,7 @@ Every row of the specification and the project's own rows are listed below with 
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.00 % | tt, 30 samples | drawn leaf | CI | met |
 | quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06 | met |
 | crossings | rows of the band and wake benches | all met but code 0 (up to 2.411 GHz at ff_cold) | five crossings | extracted | make crossings (doc/crossings.md), before the bias input was rebuilt | code 0 not met |
-| device voltages | kit ratings | 2.08 V on 129 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 8bc6c06 | not met, pending |
+| device voltages | kit ratings | 2.08 V on 127 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages on the circuits of 9818593 | not met, pending |
 
 Three planted faults are caught in CI: the tuning pairs wired with the wrong polarity (code15_frequency), the DAC's floor units without their degeneration (phase_noise, through the noise of r) and ready one cycle early in the sequencer (sequencer_bench). A fourth, a dummy gate tied to a signal in gm_pair, is caught by its LVS.
 
@@ -168,7 +168,7 @@ The items below are not met or not built, and stand in signoff/pending.
 |---|---|---|
 | code0_frequency | 2.399 GHz at ff_hot, limit 2.38 GHz | Against tt, code 0 rises by 2.9 % at ff_hot and code 15 falls by 4.8 % at ss_hot. The frequency rises roughly as the square root of 1 + k r / (g Q0), so the step falls from 25 to 14 MHz across the codes, and a binary DAC within the 30 MHz step cannot span the ratio of about 1.14 at tt that the corners need. Four recorded attempts (doc/failures.md, entries 12, 15, 16 and 24) missed, and the fourth met the band only by raising the phase noise at ff_hot over its limit. |
 | phase_noise_stretch | -101.0 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz | the noise of the tail and DAC units in r and a noise factor of 3.1 to 3.8 (model) |
-| device_voltages | 2.08 V on 129 devices across the supply at 1.98 V (make device-voltages at commit 8bc6c06, before the bias input was rebuilt) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the logic, switch and bias devices that span it (doc/device_voltages.md) |
+| device_voltages | 2.08 V on 127 devices across the supply at 1.98 V (make device-voltages on the circuits of commit 9818593) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the logic, switch and bias devices that span it (doc/device_voltages.md) |
 
 The following limits of the design and of its checks also apply.
 

@@ -22,3 +22,14 @@ The table below gives the peak over the devices of each instance, from the run a
 No device that touches a tank, a secondary or a lag capacitor comes within 0.15 V of the kit's 1.95 V, so the acquisition switch on the lower plates (design review R10) keeps the tank swing above vdd off every junction and oxide. No junction is forward-biased by more than 0.12 V.
 
 At 1.98 V, the top of the specification's supply range, every device that spans the whole supply exceeds the kit's 1.95 V, and the inverters and buffers of the digital inputs overshoot the supply by up to 0.1 V on their edges, to 2.08 V in the DAC's code inverters. That is 129 devices at each fast corner, all of them logic, switches or bias devices across the rails. The supply range is the specification's, so no change of the design brings them under 1.95 V at 1.98 V; the item stays open in signoff/pending as device_voltages.
+
+## 3. Rerun with the rebuilt bias input
+
+After bias_dist's input was rebuilt (doc/bias_dist.md), `make device-voltages` was run again on the circuits of commit 9818593, with the same views. The totals are listed below. The terminal_voltage row still fails at both fast corners, now with 127 devices over the kit's 1.95 V, and forward_bias is met. The largest forward bias rose from 0.120 to 0.195 V at ss_cold, still under the row's 0.3 V. The run prints no per-instance peaks, so the table of Section 2 is not repeated for it.
+
+| Figure | ff_hot, 1.98 V, 85 C | ff_cold, 1.98 V, -40 C | ss_cold, 1.62 V, -40 C |
+|---|---|---|---|
+| Largest drain, gate or source pair (V) | 2.066 | 2.078 | 1.733 |
+| Largest junction forward bias (V) | 0.135 | 0.169 | 0.195 |
+| Devices over 1.95 V | 127 | 127 | 0 |
+

@@ -8,8 +8,8 @@
 * The chip's bias generator sinks 50 uA from ibias through a kit nfet. It has
 * its own supply, so none of its current counts as the macro's.
 
-.subckt ref_sink ibias supply vss
-iref  supply nref 50u
+.subckt ref_sink ibias supply vss iref=50u
+iref  supply nref {iref}
 xdiode nref nref vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
 + ad=11.6 as=11.6 pd=62.32 ps=62.32 nrd=0.00725 nrs=0.00725
 xsink ibias nref vss vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
@@ -75,9 +75,10 @@ bforce_q qp qn i = {amplitude} * cos(2 * pi * {frequency} * time)
 * digital edges, since coincident breakpoints stall the time step.
 
 .subckt static_macro vdd vss lo_ip lo_in lo_qp lo_qn code=8 force=0 t_noise=10.0037n
++ iref=50u
 vdig       vdig       vss {vdd}
 vref       ref_supply vss {vdd}
-xref       ibias ref_supply vss ref_sink
+xref       ibias ref_supply vss ref_sink iref={iref}
 xdrive     bias_en bias_off core_en acquire tune0 tune1 tune2 tune3 vdig vss
 +          wake_drive code={code}
 xcore      vdd vss ibias bias_en bias_off core_en acquire tune0 tune1 tune2 tune3

@@ -32,6 +32,10 @@ CODES  = [0, 5, 10, 15]
 SWINGS      = [0.5, 0.75, 1.0, 1.25]     # V peak across the tank
 FREQUENCIES = [2.2e9, 2.75e9]            # Hz
 OFFSET      = 1e6                        # Hz
+REFERENCE   = 50e-6                      # A, the bench's reference sink
+REF_STEP    = 1.05                       # reference of the second macro run
+MATCH_RUNS  = 30                         # mismatch samples, seeds 1 to 30, at tt
+MATCH_CODES = [0, 15]
 
 
 BOLTZMANN = 1.380649e-23
@@ -155,6 +159,21 @@ def pair_tables(folders):
     }
 
 
+def common_noise(values, folder, r_noise):
+    """Relative noise common to Icore and Itune at each code, the correlated
+    part (S_tune + S_core - S_r) / 2 of their logarithms' noise."""
+    core = need(values, folder, "core_noise_rthz")[0]
+    tune = need(values, folder, *[f"tune_noise{code}_rthz" for code in CODES])
+    common = []
+    for code, tune_density, r_density in zip(CODES, tune, r_noise):
+        cross = (tune_density ** 2 + core ** 2 - r_density ** 2) / 2
+        if cross < -0.01 * core ** 2:
+            raise BenchError(f"{folder.name}: the core and tuning currents' noise is "
+                             f"anticorrelated at code {code}")
+        common.append(math.sqrt(max(cross, 0.0)))
+    return common
+
+
 def dac_table(folder, temp_c):
     values = figures_of(folder)
     if need(values, folder, "op_sane")[0] != 1:
@@ -165,14 +184,17 @@ def dac_table(folder, temp_c):
         raise BenchError(f"{folder.name}: the poly resistor's noise is {density / expected:.3f} "
                          f"of sqrt(4kT/R)")
     icore = need(values, folder, "icore_a")[0]
+    r_noise = need(values, folder, *[f"r_noise{code}_rthz" for code in CODES])
     return ({"codes": CODES, "icore_a": icore,
              "itune_a": need(values, folder, *[f"itune{code}_a" for code in CODES])},
-            need(values, folder, *[f"r_noise{code}_rthz" for code in CODES]))
+            r_noise, common_noise(values, folder, r_noise))
 
 
 def noise_factor(folder, point, temp_c):
-    """Total noise current across the tank, the gm pair's weighted by the
-    square of the phase sensitivity, over 4kT r_p C / Lp."""
+    """The gm pair's noise current, weighted by the square of the phase
+    sensitivity, over 4kT r_p C / Lp, and the rest of the noise across the
+    tank over the same. Equation 12 counts the tank itself as its 1 and the
+    coupling pairs through its m, so only the gm pair's share is F."""
     values = figures_of(folder)
     if need(values, folder, "op_sane")[0] != 1:
         raise BenchError(f"{folder.name}: operating point out of range")
@@ -183,12 +205,47 @@ def noise_factor(folder, point, temp_c):
     # the phase of a cosine swing responds as sin, whose mean square is 1/2
     pair_effective = np.mean(pair * np.sin(phases) ** 2) / 0.5
     loss = point.series * point.capacitance / point.inductance
-    return (tank + pair_effective) / (4 * BOLTZMANN * (temp_c + model.KELVIN) * loss)
+    thermal = 4 * BOLTZMANN * (temp_c + model.KELVIN) * loss
+    return pair_effective / thermal, tank / thermal
 
 
 # ------------------------------------------------------------------------------
 # Macro
 # ------------------------------------------------------------------------------
+
+def match_header(header, seed, folder):
+    """A copy of the corner's header with the kit's mismatch switched on and
+    the sample's seed."""
+    text = Path(header).read_text()
+    text, switches = re.subn(r"^\.param MC_MM_SWITCH=\d\s*$", ".param MC_MM_SWITCH=1", text,
+                             flags=re.M)
+    text, seeds = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
+    if switches != 1 or seeds > 1:
+        raise BenchError("the header has no single mismatch switch and seed to set")
+    if not seeds:
+        text += f"\n.option seed={seed}\n"
+    path = folder / "header.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def match_samples(folders):
+    names = ["core_i_a", "core_q_a", "cap_i_f", "cap_q_f"]
+    table = {name: [] for name in names}
+    table["tune_i_a"] = {str(code): [] for code in MATCH_CODES}
+    table["tune_q_a"] = {str(code): [] for code in MATCH_CODES}
+    for folder in folders:
+        values = figures_of(folder)
+        if need(values, folder, "op_sane")[0] != 1:
+            raise BenchError(f"{folder.name}: operating point out of range")
+        for name in names:
+            table[name].append(need(values, folder, name)[0])
+        for code in MATCH_CODES:
+            table["tune_i_a"][str(code)].append(need(values, folder, f"tune{code}_i_a")[0])
+            table["tune_q_a"][str(code)].append(need(values, folder, f"tune{code}_q_a")[0])
+    return table
+
 
 def macro_frequency(folder):
     time, i, q = read_waveform(folder / "static.txt", "vi", "vq")
@@ -226,12 +283,17 @@ def main():
 def bench(folder, header, netlist, corner, temp_c):
     loads = routing()
 
-    # transistor runs, the macro first since it is the longest
-    jobs, macro = {}, {}
+    # transistor runs, the macro first since it is the longest. The second
+    # macro run of each code moves the reference, so both currents, by REF_STEP.
+    jobs, macro, stepped = {}, {}, {}
     for code in CODES:
         macro[code] = folder / f"macro_code{code}"
         write_deck(macro[code], code, header, netlist, deck=SHORT)
         jobs[macro[code]] = "static.txt"
+        stepped[code] = folder / f"macro_ref_code{code}"
+        write_deck(stepped[code], code, header, netlist, deck=SHORT,
+                   params={"iref": f"{REFERENCE * REF_STEP:.6g}"})
+        jobs[stepped[code]] = "static.txt"
     tank = folder / "tank"
     write_deck(tank, 0, header, netlist, deck=BLOCKS / "model_tank.sp",
                params={"c_drive": loads["c_drive"], "c_sec": loads["c_sec"]})
@@ -247,10 +309,20 @@ def bench(folder, header, netlist, corner, temp_c):
             write_deck(pairs[row, column], 0, header, netlist, deck=BLOCKS / "model_pairs.sp",
                        params={"swing": swing, "freq": frequency, "c_sec": loads["c_sec"]})
             jobs[pairs[row, column]] = "run.log"
+    matches = []
+    if corner == "tt":
+        for seed in range(1, MATCH_RUNS + 1):
+            matches.append(folder / f"match_{seed}")
+            write_deck(matches[-1], 0, match_header(header, seed, matches[-1]), netlist,
+                       deck=BLOCKS / "model_match.sp", params={"c_gate": loads["c_gate"]})
+            jobs[matches[-1]] = "run.log"
     run_all(jobs)
 
     # parameters, then the operating points that size the noise runs
-    dac_currents, r_noise = dac_table(dac, temp_c)
+    dac_currents, r_noise, common = dac_table(dac, temp_c)
+    f_macro = {code: macro_frequency(macro[code]) for code in CODES}
+    slopes = [(macro_frequency(stepped[code]) - f_macro[code]) / math.log(REF_STEP)
+              for code in CODES]
     data = {"corner": corner, "temp_c": temp_c, "tank": tank_table(tank),
             "pairs": pair_tables(pairs), "dac": dac_currents,
             "noise": {"codes": [], "factor": [], "r_relative_rthz": []},
@@ -265,9 +337,14 @@ def bench(folder, header, netlist, corner, temp_c):
                    params={"swing": points[code].amplitude, "freq": points[code].frequency,
                            "c_drive": loads["c_drive"], "c_sec": loads["c_sec"]})
     run_all({path: "run.log" for path in noise.values()})
+    factors = [noise_factor(noise[code], points[code], temp_c) for code in CODES]
     data["noise"] = {"codes": CODES,
-                     "factor": [noise_factor(noise[code], points[code], temp_c) for code in CODES],
-                     "r_relative_rthz": r_noise}
+                     "factor": [pair for pair, _ in factors],
+                     "r_relative_rthz": r_noise,
+                     "common_relative_rthz": common,
+                     "common_slope_hz": slopes}
+    if matches:
+        data["mismatch"] = match_samples(matches)
 
     path = folder / "model_parameters.json"
     model.save(path, data)
@@ -275,7 +352,6 @@ def bench(folder, header, netlist, corner, temp_c):
 
     # model and macro
     results = {code: model.figures(parameters, code, OFFSET) for code in CODES}
-    f_macro = {code: macro_frequency(macro[code]) for code in CODES}
     f_model = {code: results[code].point.frequency for code in CODES}
     for code in CODES:
         result = results[code]
@@ -284,15 +360,29 @@ def bench(folder, header, netlist, corner, temp_c):
         emit(f"amp_model_code{code}_v", result.point.amplitude, 4)
         emit(f"r_code{code}", result.point.ratio, 4)
         emit(f"lag_code{code}_deg", math.degrees(result.point.lag), 2)
-        emit(f"noise_factor_code{code}", data["noise"]["factor"][CODES.index(code)], 3)
+        index = CODES.index(code)
+        emit(f"noise_factor_code{code}", factors[index][0], 3)
+        emit(f"noise_rest_code{code}", factors[index][1], 3)
+        emit(f"r_noise_code{code}_nrthz", r_noise[index] * 1e9, 2)
+        emit(f"common_noise_code{code}_nrthz", common[index] * 1e9, 2)
+        emit(f"df_dlnr_code{code}_mhz", result.df_dlnr * 1e-6, 2)
+        emit(f"df_dlni_code{code}_mhz", slopes[index] * 1e-6, 3)
+        emit(f"df_dlni_model_code{code}_mhz", model.common_sensitivity(parameters, code) * 1e-6, 3)
         emit(f"pn_tank_code{code}_dbc", result.pn_tank_dbc, 2)
         emit(f"pn_r_code{code}_dbc", result.pn_control_dbc, 2)
+        emit(f"pn_common_code{code}_dbc", result.pn_common_dbc, 2)
         emit(f"pn_code{code}_dbc", result.pn_dbc, 2)
         emit(f"stray_error_code{code}_deg", result.stray_error_deg, 3)
     error, _ = model.worst_error(f_model, f_macro)
     worst, _ = model.worst_noise({code: results[code].pn_dbc for code in CODES})
     emit("f_err_pct", error, 3)
     emit("pn_1mhz_dbc", worst, 2)
+    if matches:
+        for code in MATCH_CODES:
+            spread = model.quadrature_spread(parameters, code)
+            emit(f"quad_model_mean_code{code}_deg", spread.mean_deg, 3)
+            emit(f"quad_model_3sigma_code{code}_deg", 3 * spread.sigma_deg, 3)
+            emit(f"quad_model_error_code{code}_deg", spread.bound_deg, 3)
     cpu = sum(float((path / "cpu_seconds").read_text()) for path in [*jobs, *noise.values()])
     emit("cpu_s", cpu, 1)
     print("Phase noise is a model estimate from transistor .noise, not a simulation of the oscillator.")

@@ -12,9 +12,10 @@
 .include $ROOT/netlist/enkwad_core.spice
 
 .param code = 8
+.param iref = 50u
 
 vdd  vdd 0 {vdd}
-xdut vdd 0 lo_ip lo_in lo_qp lo_qn static_macro code={code}
+xdut vdd 0 lo_ip lo_in lo_qp lo_qn static_macro code={code} iref={iref}
 
 .control
 set wr_vecnames

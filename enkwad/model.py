@@ -35,6 +35,20 @@ Phase noise (Section II.B, equation 12), at offset f_m with w_m = 2 pi f_m:
 Noise in r moves the frequency as a varactor's control line does. With S_r
 the relative noise density of r, S_f = (df / d ln r)^2 S_r is the frequency
 noise, S_phi = S_f / f_m^2 and L_r = S_phi / 2, added to L.
+
+The noise common to Icore and Itune cancels in r but not in the frequency.
+With S_c its relative density and df / d ln I the slope with both currents
+moved together, L_c = (df / d ln I)^2 S_c / (2 f_m^2) is added as well. The
+slope comes from the macro, since the frequency moves with the common current
+through the amplitude dependence of the devices' capacitance, which the
+pairs' tables at four swings do not resolve.
+
+The mismatch epsilon of equation 11 is taken as the fractional mismatch of the
+tanks' resonance, 2 (f_I - f_Q) / f, with the tanks detuned by their
+capacitors and by the I to Q mismatch of their currents,
+
+    f_I - f_Q = (df / d ln r) (d ln Itune - d ln Icore) + (df / d ln I) d ln Icore
+                - (f / 2) d ln C.
 """
 
 import json
@@ -98,6 +112,14 @@ def control_noise(sensitivity, offset, relative_noise):
     return frequency_noise / offset ** 2 / 2
 
 
+def tank_mismatch(frequency, df_dlnr, df_dlni, core, tune, capacitance):
+    """Fractional tank mismatch epsilon of equation 11, I against Q. core, tune
+    and capacitance are (I, Q) pairs of one sample."""
+    ln_core, ln_tune, ln_cap = (math.log(i / q) for i, q in (core, tune, capacitance))
+    shift = df_dlnr * (ln_tune - ln_core) + df_dlni * ln_core
+    return 2 * shift / frequency - ln_cap
+
+
 def dbc(value):
     return 10 * math.log10(value)
 
@@ -110,6 +132,9 @@ TANK_KEYS  = ["frequency_hz", "inductance_h", "series_ohm", "capacitance_f",
               "conductance_s", "coupling", "coupling_phase_deg"]
 PAIR_KEYS  = ["swing_v", "frequency_hz", "core_re_s", "core_im_s"]
 CODE_KEYS  = ["tune_re_s", "tune_im_s", "gate_re_s", "gate_im_s"]
+NOISE_KEYS = ["codes", "factor", "r_relative_rthz", "common_relative_rthz",
+              "common_slope_hz"]
+MISMATCH_KEYS = ["core_i_a", "core_q_a", "tune_i_a", "tune_q_a", "cap_i_f", "cap_q_f"]
 
 
 @dataclass
@@ -121,6 +146,7 @@ class Parameters:
     dac:         dict
     noise:       dict
     stray:       float
+    mismatch:    dict = None
 
 
 def _require(table, keys, where):
@@ -154,7 +180,9 @@ def parse(data, where):
     _require(data["tank"], TANK_KEYS, f"{where}, tank")
     _require(data["pairs"], PAIR_KEYS + ["codes"], f"{where}, pairs")
     _require(data["dac"], ["codes", "itune_a", "icore_a"], f"{where}, dac")
-    _require(data["noise"], ["codes", "factor", "r_relative_rthz"], f"{where}, noise")
+    _require(data["noise"], NOISE_KEYS, f"{where}, noise")
+    if "mismatch" in data:
+        _require(data["mismatch"], MISMATCH_KEYS, f"{where}, mismatch")
     try:
         for code, table in data["pairs"]["codes"].items():
             _require(table, CODE_KEYS, f"{where}, pairs at code {code}")
@@ -164,7 +192,8 @@ def parse(data, where):
                                       for key in CODE_KEYS}
                           for code, table in data["pairs"]["codes"].items()}
         parameters = Parameters(str(data["corner"]), float(data["temp_c"]), tank, pairs,
-                                data["dac"], data["noise"], float(data["stray_coupling"]))
+                                data["dac"], data["noise"], float(data["stray_coupling"]),
+                                data.get("mismatch"))
     except (AttributeError, TypeError, ValueError) as error:
         raise ModelError(f"{where} is garbled: {error}") from None
     _check_shapes(parameters, where)
@@ -271,12 +300,14 @@ class Operating:
         return self.coupling * self.ratio
 
 
-def operating(parameters, code, tune_scale=1.0, start=(2.45e9, 1.0)):
-    """Frequency and amplitude at one code, solved with the parameters."""
+def operating(parameters, code, tune_scale=1.0, start=(2.45e9, 1.0), core_scale=1.0):
+    """Frequency and amplitude at one code, solved with the parameters. The
+    scales multiply the pairs' currents at every swing."""
     frequency, amplitude = start
     for _ in range(ITERATIONS):
         tank = _tank_at(parameters, frequency)
         core, tune, gate = pair_terms(parameters, code, amplitude, frequency)
+        core *= core_scale
         omega = 2 * math.pi * frequency
         inductance = tank["inductance_h"]
 
@@ -319,6 +350,13 @@ def sensitivity(parameters, code):
     return (up - down) / (2 * STEP_LN_R)
 
 
+def common_sensitivity(parameters, code):
+    """df / d ln I in Hz as the model sees it, both currents scaled together."""
+    up = operating(parameters, code, 1 + STEP_LN_R, core_scale=1 + STEP_LN_R).frequency
+    down = operating(parameters, code, 1 - STEP_LN_R, core_scale=1 - STEP_LN_R).frequency
+    return (up - down) / (2 * STEP_LN_R)
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -330,7 +368,8 @@ class Figures:
     df_dlnr:         float   # Hz
     pn_tank_dbc:     float   # equation 12 alone
     pn_control_dbc:  float   # noise of r alone
-    pn_dbc:          float   # both
+    pn_common_dbc:   float   # noise common to both currents alone
+    pn_dbc:          float   # all three
     stray_error_deg: float   # k' Q / m
 
 
@@ -349,11 +388,52 @@ def figures(parameters, code, offset=1e6):
     slope = sensitivity(parameters, code)
     factor = _noise_value(parameters, "factor", code)
     relative = _noise_value(parameters, "r_relative_rthz", code)
+    common_relative = _noise_value(parameters, "common_relative_rthz", code)
+    common_slope = _noise_value(parameters, "common_slope_hz", code)
     tank = quadrature_noise(point.frequency, offset, point.capacitance, point.q,
                             point.strength, point.amplitude, factor, parameters.temp_c)
     control = control_noise(slope, offset, relative)
+    common = control_noise(common_slope, offset, common_relative)
     stray = math.degrees(phase_error(point.strength, point.q, 0.0, parameters.stray))
-    return Figures(code, point, slope, dbc(tank), dbc(control), dbc(tank + control), stray)
+    return Figures(code, point, slope, dbc(tank), dbc(control), dbc(common),
+                   dbc(tank + control + common), stray)
+
+
+@dataclass(frozen=True)
+class Spread:
+    code:      int
+    mean_deg:  float   # the stray term, k' Q / m
+    sigma_deg: float   # from the mismatch samples
+
+    @property
+    def bound_deg(self):
+        """mean and three sigma, on the side away from zero"""
+        return self.mean_deg + math.copysign(3 * self.sigma_deg, self.mean_deg)
+
+
+def quadrature_spread(parameters, code):
+    """Phase error of equation 11 over the mismatch samples of the parameters."""
+    samples = parameters.mismatch
+    if not samples:
+        raise ModelError("parameter file: no mismatch samples")
+    tune_i, tune_q = samples["tune_i_a"].get(str(code)), samples["tune_q_a"].get(str(code))
+    if tune_i is None or tune_q is None:
+        raise ModelError(f"parameter file: no mismatch samples of the DAC at code {code}")
+    columns = [samples["core_i_a"], samples["core_q_a"], tune_i, tune_q,
+               samples["cap_i_f"], samples["cap_q_f"]]
+    count = len(columns[0])
+    if count < 2 or any(len(column) != count for column in columns):
+        raise ModelError("parameter file: mismatch samples differ in number")
+    point = operating(parameters, code)
+    slope = sensitivity(parameters, code)
+    common_slope = _noise_value(parameters, "common_slope_hz", code)
+    errors = []
+    for core_i, core_q, t_i, t_q, cap_i, cap_q in zip(*columns):
+        epsilon = tank_mismatch(point.frequency, slope, common_slope, (core_i, core_q),
+                                (t_i, t_q), (cap_i, cap_q))
+        errors.append(math.degrees(phase_error(point.strength, point.q, epsilon, parameters.stray)))
+    mean = math.degrees(phase_error(point.strength, point.q, 0.0, parameters.stray))
+    return Spread(code, mean, float(np.std(errors, ddof=1)))
 
 
 def worst_error(model, macro):

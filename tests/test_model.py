@@ -20,7 +20,7 @@ ICORE      = 0.75e-3
 # ------------------------------------------------------------------------------
 
 def parameters(ratio=1.0, lag_deg=0.0, coupling=0.8, coupling_phase_deg=0.0, factor=3.0,
-               r_noise=2e-8):
+               r_noise=2e-8, common_noise=1e-7, common_slope=2e7, mismatch=None):
     """Flat tables: every value the same at every frequency and swing, with the
     gm pair's current independent of the swing."""
     frequencies = [1.5e9, 2.5e9, 3.5e9]
@@ -42,8 +42,10 @@ def parameters(ratio=1.0, lag_deg=0.0, coupling=0.8, coupling_phase_deg=0.0, fac
                   "codes": {"0": {"tune_re_s": grid(tune.real), "tune_im_s": grid(tune.imag),
                                   "gate_re_s": grid(0.0), "gate_im_s": grid(0.0)}}},
         "dac": {"codes": [0], "itune_a": [0.8e-3], "icore_a": 1.13e-3},
-        "noise": {"codes": [0], "factor": [factor], "r_relative_rthz": [r_noise]},
+        "noise": {"codes": [0], "factor": [factor], "r_relative_rthz": [r_noise],
+                  "common_relative_rthz": [common_noise], "common_slope_hz": [common_slope]},
         "stray_coupling": 0.002,
+        **({"mismatch": mismatch} if mismatch else {}),
     }
 
 
@@ -150,6 +152,59 @@ def test_phase_error_needs_positive_m():
         model.phase_error(0.0, 8.0)
 
 
+def test_tank_mismatch_known_answers():
+    # equal tanks, then 1 % more capacitance on I, then 1 % more tuning current on I
+    assert model.tank_mismatch(2.5e9, 1e8, 1e7, (1, 1), (4, 4), (2, 2)) == 0
+    assert model.tank_mismatch(2.5e9, 1e8, 1e7, (1, 1), (4, 4), (1.01, 1)) == pytest.approx(
+        -math.log(1.01), rel=1e-12)
+    assert model.tank_mismatch(2.5e9, 1e8, 1e7, (1, 1), (1.01, 1), (2, 2)) == pytest.approx(
+        2 * 1e8 * math.log(1.01) / 2.5e9, rel=1e-12)
+
+
+def test_tank_mismatch_core_current_in_both_orders():
+    # more core current lowers r by the same log, and moves both currents together
+    up = model.tank_mismatch(2.5e9, 1e8, 1e7, (1.01, 1), (1, 1), (2, 2))
+    down = model.tank_mismatch(2.5e9, 1e8, 1e7, (1, 1.01), (1, 1), (2, 2))
+    assert up == pytest.approx(2 * (1e7 - 1e8) * math.log(1.01) / 2.5e9, rel=1e-12)
+    assert down == pytest.approx(-up, rel=1e-12)
+
+
+def samples(spread_pct, count=30):
+    """I to Q capacitance spread alone, alternating about equal tanks"""
+    caps = [1 + spread_pct / 100 * (1 if index % 2 else -1) for index in range(count)]
+    ones = [1.0] * count
+    return {"core_i_a": ones, "core_q_a": ones, "tune_i_a": {"0": ones}, "tune_q_a": {"0": ones},
+            "cap_i_f": caps, "cap_q_f": ones}
+
+
+def test_quadrature_spread_known_answer():
+    data = model.parse(parameters(ratio=2.0, mismatch=samples(0.1)), "test")
+    point = model.operating(data, 0)
+    spread = model.quadrature_spread(data, 0)
+    epsilon = math.log(1.001)
+    sigma = math.degrees(0.5 * point.q * epsilon / point.strength ** 2)
+    assert spread.sigma_deg == pytest.approx(sigma * math.sqrt(30 / 29), rel=2e-3)
+    assert spread.mean_deg == pytest.approx(math.degrees(0.002 * point.q / point.strength),
+                                            rel=1e-12)
+    assert spread.bound_deg == pytest.approx(spread.mean_deg + 3 * spread.sigma_deg, rel=1e-12)
+
+
+def test_quadrature_spread_needs_samples():
+    with pytest.raises(model.ModelError, match="no mismatch samples"):
+        model.quadrature_spread(model.parse(parameters(), "test"), 0)
+    short = samples(0.1)
+    short["cap_q_f"] = short["cap_q_f"][:-1]
+    with pytest.raises(model.ModelError, match="differ in number"):
+        model.quadrature_spread(model.parse(parameters(mismatch=short), "test"), 0)
+
+
+def test_mismatch_table_with_a_missing_key():
+    broken = samples(0.1)
+    del broken["cap_i_f"]
+    with pytest.raises(model.ModelError, match="cap_i_f"):
+        model.parse(parameters(mismatch=broken), "test")
+
+
 # ------------------------------------------------------------------------------
 # Phase noise
 # ------------------------------------------------------------------------------
@@ -172,15 +227,34 @@ def test_control_noise_known_answer():
     assert model.control_noise(1e8, 1e6, 1e-8) == pytest.approx(0.5e-12, rel=1e-12)
 
 
-def test_figures_add_both_noise_terms():
+def test_figures_add_all_three_noise_terms():
     data = model.parse(parameters(ratio=2.0), "test")
     result = model.figures(data, 0)
-    total = 10 ** (result.pn_tank_dbc / 10) + 10 ** (result.pn_control_dbc / 10)
+    total = sum(10 ** (value / 10) for value in
+                (result.pn_tank_dbc, result.pn_control_dbc, result.pn_common_dbc))
     assert result.pn_dbc == pytest.approx(10 * math.log10(total), abs=1e-9)
     assert result.df_dlnr > 0
     quiet = model.figures(model.parse(parameters(ratio=2.0, r_noise=1e-9), "test"), 0)
     assert result.pn_control_dbc - quiet.pn_control_dbc == pytest.approx(20 * math.log10(20),
                                                                         abs=1e-6)
+
+
+def test_common_term_known_answer():
+    # 2e7 Hz per unit of ln I and 1e-7 per root hertz give 4 Hz^2/Hz, 2e-12 / Hz at 1 MHz
+    result = model.figures(model.parse(parameters(), "test"), 0)
+    assert result.pn_common_dbc == pytest.approx(10 * math.log10(2e-12), abs=1e-9)
+    louder = model.figures(model.parse(parameters(common_noise=2e-7), "test"), 0)
+    assert louder.pn_common_dbc - result.pn_common_dbc == pytest.approx(20 * math.log10(2),
+                                                                        abs=1e-9)
+    assert louder.pn_tank_dbc == result.pn_tank_dbc
+    assert louder.pn_control_dbc == result.pn_control_dbc
+
+
+def test_common_sensitivity_of_flat_tables_is_nil():
+    # the flat tables give a swing-free gm pair, so the amplitude follows the
+    # currents and nothing else moves the frequency
+    data = model.parse(parameters(ratio=2.0), "test")
+    assert abs(model.common_sensitivity(data, 0)) < 1e-3 * model.sensitivity(data, 0)
 
 
 def test_sensitivity_matches_the_winding_equation():

@@ -7,8 +7,9 @@ bias line, tails and DAC of enkwad, currents and the noise of their ratio
 * and 15 on its gate line. Zero-volt sources sense each output on its way to
 * a pair at its DC level. rel_C is ln(Itune) - ln(Icore) at code C, so its
 * .noise at 1 MHz is the relative noise of r, in which the gate line's noise
-* cancels. The 1 nA inside each logarithm keeps it defined while the
-* operating point is sought.
+* cancels. The noise of ln(Icore) and ln(Itune) alone gives their correlated
+* part, the relative noise common to both currents. The 1 nA inside each
+* logarithm keeps it defined while the operating point is sought.
 
 .include $ROOT/benches/fixture.spice
 
@@ -61,6 +62,12 @@ xcode5  vdd ngate core_en acquire sense5  dac_load code=5
 xcode10 vdd ngate core_en acquire sense10 dac_load code=10
 xcode15 vdd ngate core_en acquire sense15 dac_load code=15
 
+blncore lncore 0 v = ln(abs(i(vsense_core)) + 1n)
+blntune0  lntune0  0 v = ln(abs(v(sense0)) + 1n)
+blntune5  lntune5  0 v = ln(abs(v(sense5)) + 1n)
+blntune10 lntune10 0 v = ln(abs(v(sense10)) + 1n)
+blntune15 lntune15 0 v = ln(abs(v(sense15)) + 1n)
+
 brel0  rel0  0 v = ln(abs(v(sense0)) + 1n) - ln(abs(i(vsense_core)) + 1n)
 brel5  rel5  0 v = ln(abs(v(sense5)) + 1n) - ln(abs(i(vsense_core)) + 1n)
 brel10 rel10 0 v = ln(abs(v(sense10)) + 1n) - ln(abs(i(vsense_core)) + 1n)
@@ -109,6 +116,20 @@ foreach code 0 5 10 15
   noise v(rel{$code}) vinput lin 1 1meg 1meg
   let density = onoise_spectrum
   echo "r_noise{$code}_rthz = $&density"
+end
+
+* ------------------------------------------------------------------------------
+* Relative noise of each current at 1 MHz
+* ------------------------------------------------------------------------------
+
+* The caller takes the correlated part, (S_tune + S_core - S_r) / 2
+noise v(lncore) vinput lin 1 1meg 1meg
+let density = onoise_spectrum
+echo "core_noise_rthz = $&density"
+foreach code 0 5 10 15
+  noise v(lntune{$code}) vinput lin 1 1meg 1meg
+  let density = onoise_spectrum
+  echo "tune_noise{$code}_rthz = $&density"
 end
 
 * The bench's caller compares this with sqrt(4kT/R) at the corner's temperature

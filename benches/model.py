@@ -325,7 +325,7 @@ def bench(folder, header, netlist, corner, temp_c):
               for code in CODES]
     data = {"corner": corner, "temp_c": temp_c, "tank": tank_table(tank),
             "pairs": pair_tables(pairs), "dac": dac_currents,
-            "noise": {"codes": [], "factor": [], "r_relative_rthz": []},
+            "noise": {key: [] for key in model.NOISE_KEYS},
             "stray_coupling": stray_coupling(tank)}
     parameters = model.parse(data, "block benches")
     points = {code: model.operating(parameters, code) for code in CODES}

@@ -12,13 +12,21 @@ Each tank is the primary of a 1:1 transformer, Lp in series with a fixed r_p, ac
 
 with f0 = 1 / (2 pi sqrt(Lp C)) and Q0 = 2 pi f0 Lp / r_p, and the amplitude across one tank is A = g Lp Icore / (r_p C), g times its value without coupling. C, r_p, k and theta are read at the operating frequency, and the pairs' currents at the operating amplitude, so the equation is solved together with its parameters until frequency and amplitude settle to 1e-9. The tank's Q at the operating frequency is u Q0.
 
-The phase error of equation 11 is phi_e = Q epsilon / (2 m^2) + k' Q / m with m = k r. The model has no mismatch, so it prints only the stray term k' Q / m.
+The phase error of equation 11 is phi_e = Q epsilon / (2 m^2) + k' Q / m with m = k r. The stray term k' Q / m is the mean. The mismatch epsilon is taken as the fractional mismatch of the two tanks' resonance, 2 (f_I - f_Q) / f, which the tanks' capacitors and the I to Q mismatch of their currents set:
+
+    f_I - f_Q = (df / d ln r) (d ln Itune - d ln Icore) + (df / d ln I) d ln Icore - (f / 2) d ln C
+
+where each d ln is the logarithm of the I value over the Q value in one mismatch sample. The model gives the mean and three sigma of phi_e over the samples at codes 0 and 15, at tt.
 
 The phase noise of equation 12 is
 
     L = (kT / C) (w / Q) ((1 + m^2) / 2) (1 / w_m^2) (1 + (1 + m) F) / A^2
 
-at the offset w_m = 2 pi x 1 MHz. Noise in r moves the frequency as a varactor's control line does. With S_r the relative noise density of r, the frequency noise is S_f = (df / d ln r)^2 S_r, and L_r = S_f / (2 f_m^2) is added to L. The model takes df / d ln r from its own solution, with the tuning current alone scaled by 1 +- 0.1 %.
+at the offset w_m = 2 pi x 1 MHz. The 1 in the last factor is the tank's own loss, and the coupling pairs enter through m, so F is the noise of the gm pair alone over 4kT G.
+
+Two more terms come from the current sources. Noise in r moves the frequency as a varactor's control line does. With S_r the relative noise density of r, the frequency noise is S_f = (df / d ln r)^2 S_r, and L_r = S_f / (2 f_m^2) is added to L. The model takes df / d ln r from its own solution, with the tuning current alone scaled by 1 +- 0.1 %. The noise common to Icore and Itune, mostly the gate line's, cancels in r but not in the frequency. With S_c its relative density, L_c = (df / d ln I)^2 S_c / (2 f_m^2) is added as well, where df / d ln I is the slope with both currents moved together. The phase noise is the sum L + L_r + L_c.
+
+The common slope is measured on the macro at each corner and code, by a second static run with the reference 5 % higher, (f(1.05 Iref) - f(Iref)) / ln 1.05. The model cannot give it. The currents move the frequency mainly through the amplitude dependence of the devices' capacitance and the harmonics, which the pair tables at four swings and pure cosines do not resolve. At tt the model's own slope (both currents scaled in the solved model) is -70 to +65 MHz per unit of ln I across the codes, against +11 to +31 MHz measured on the macro (`signoff sim signoff/enkwad.toml model --corner tt` at commit 75c6973, df_dlni_model_codeN_mhz against df_dlni_codeN_mhz).
 
 ## 3. Parameters
 
@@ -35,7 +43,10 @@ The parameters of each corner are written to model_parameters.json in the bench'
 | gate load | fundamental of the tuning pair's gate currents, which load the other tank | model_pairs.sp |
 | DC currents | tail and DAC output currents at codes 0, 5, 10 and 15 | model_dac.sp, .op of bias_dist, tail_mirror and tune_dac into their pairs |
 | S_r | .noise at 1 MHz of ln(Itune) - ln(Icore), in which the gate line's noise cancels | model_dac.sp, the same circuit, default solver |
-| F | noise current across the tank over 4kT r_p C / Lp | model_noise.sp, .noise of the tank with the other tank's tuning-pair gates, and of the gm pair held at eight phases of a quarter period |
+| S_c | the correlated part of the .noise of ln(Itune) and ln(Icore) at 1 MHz, (S_tune + S_core - S_r) / 2 | model_dac.sp |
+| df / d ln I | slope of the frequency with both currents, the reference moved 5 % | static_short.sp at each code, twice |
+| F | the gm pair's noise current, weighted by its phase sensitivity, over 4kT r_p C / Lp; the rest of the noise across the tank is printed beside it (noise_rest) | model_noise.sp, .noise of the tank with the other tank's tuning-pair gates, and of the gm pair held at eight phases of a quarter period |
+| mismatch samples | I and Q tail currents, DAC outputs at codes 0 and 15 and tank capacitors, 30 samples at tt | model_match.sp, with the corner's header copied with the kit's mismatch switch on and seeds 1 to 30 |
 
 The gm pair and both tuning-pair ports are left out of the .ac tank, since model_pairs.sp measures them at their swing, so nothing is counted twice. The pair bench runs at swings of 0.5, 0.75, 1.0 and 1.25 V and at 2.2 and 2.75 GHz. The model interpolates the pairs' currents, which saturate with the swing, linearly in swing and frequency. A parallel loss G is carried as G (w Lp)^2 added to r_p. The gm pair's quadrature current and the gate load add to C. The phase of k adds to the lag. The pair's noise at phase phi of a cosine swing is weighted by sin^2(phi), the square of the phase sensitivity, over its mean of 1/2. model_dac.sp checks that a lone res_high_po_2p85 gives sqrt(4kT/R) in .noise, and the bench stops if it does not.
 
@@ -91,7 +102,7 @@ tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four f
 
 The model leaves out the following effects.
 
-- Mismatch. The phase error printed is the stray term alone, and the quadrature row is held by the quad bench.
+- Mismatch other than the tanks' detuning. Mismatch of the gm and tuning pairs' phase and of the transformers is not sampled, and the quadrature row is held by the quad bench.
 - Harmonics. The pairs are driven with pure cosines, both tanks at the same amplitude and exactly in quadrature.
 - The tail's noise near twice the frequency and the up-conversion of flicker noise other than through r. The white noise of the pairs is weighted by a phase sensitivity of sin(phi), not a simulated one.
 - The tuning pairs' own switching noise in the secondaries, and the noise of the other tank reaching this one.

@@ -337,8 +337,11 @@ via via1 -3.395 [expr {$bar_top + 0.36}]
 rect metal2 -3.6 [expr {$bar_top + 0.1}] -3.2 [expr {$switch_row + 6.25}]
 rect metal2 -3.6 [expr {$switch_row + 5.95}] 22.0 [expr {$switch_row + 6.25}]
 
-# substrate tap below the switch
-substrate_tap $switch_left [expr {$switch_row - 0.95}] $switch_right [expr {$switch_row - 0.54}] 0
+# substrate tap below the switch, joined to the lower dummy straps of the bias resistors
+substrate_tap $switch_left [expr {$switch_row - 0.95}] $switch_right [expr {$switch_row - 0.54}]
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * 2.9}] [expr {$switch_row - 0.95}] [expr {$sign * 4.7}] [expr {$switch_row - 0.2}]
+}
 
 # ------------------------------------------------------------------------------
 # Bias resistors, folded halves
@@ -421,6 +424,35 @@ foreach x [list -21.85 [expr {-21.85 + 6 * $rt_pitch}]] {
     substrate_tap $x [expr {$rt_row - 1.0}] [expr {$x + 5.73}] [expr {$rt_row - 0.59}]
     rect metal1 $x [expr {$rt_row - 1.0}] [expr {$x + 5.73}] [expr {$rt_row + 0.1}]
 }
+
+# ------------------------------------------------------------------------------
+# vss straps to every tap
+# ------------------------------------------------------------------------------
+
+# A metal2 trunk up each side edge, fed from the vss pin on metal1 along the
+# lower edge. The right trunk stops under the acquire wire and reaches the
+# damping dummy's tap on metal1.
+set trunk_inner 21.3
+set trunk_outer 21.9
+set trunk_x     21.6
+foreach sign {-1 1} top {32.3 31.45} {
+    rect metal1 [expr {$sign * 2.3}] -4.5 [expr {$sign * $trunk_outer}] -3.9
+    rect metal2 [expr {$sign * $trunk_inner}] -4.5 [expr {$sign * $trunk_outer}] $top
+    via via1 [expr {$sign * $trunk_x}] -4.2
+
+    # gate resistor dummies
+    rect metal1 [expr {$sign * $trunk_outer}] [expr {$gate_row - 0.91}] [expr {$sign * 12.14}] [expr {$gate_row - 0.5}]
+    via via1 [expr {$sign * $trunk_x}] [expr {$gate_row - 0.705}]
+
+    # bias resistor dummies
+    rect metal1 [expr {$sign * $trunk_outer}] 26.6 [expr {$sign * 19.5}] 27.0
+    via via1 [expr {$sign * $trunk_x}] 26.8
+}
+
+# damping resistor dummies
+via via1 [expr {-$trunk_x}] 32.0
+rect metal1 $trunk_inner 30.9 21.86 [expr {$rt_row - 0.9}]
+via via1 $trunk_x 31.15
 
 # ------------------------------------------------------------------------------
 # Ports, in the schematic's order

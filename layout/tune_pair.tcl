@@ -249,6 +249,19 @@ foreach y [list $strap_low [expr {$strap_high - 0.8}]] {
     rect via3 -1.05 [expr {$y + 0.1}] 1.05 [expr {$y + 0.7}]
 }
 
+# Each source column also runs down on metal 1 into its strap, since on
+# metal 2 alone the middle column, which serves two fingers, would carry
+# 1.1 mA on 0.3 um, over the kit's DC figure.
+foreach x {-1.1 0.0 1.1} {
+    foreach {edge y1 y2} [list $lower [expr {$strap_low + 0.05}] [expr {$strap_low + 0.75}] \
+                               [expr {$upper + 6.0}] [expr {$strap_high - 0.75}] [expr {$strap_high - 0.05}]] {
+        rect metal1 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
+        rect metal2 [expr {$x - 0.45}] [expr {$y1 - 0.05}] [expr {$x + 0.45}] [expr {$y2 + 0.05}]
+        rect via1   [expr {$x - 0.33}] [expr {$y1 + 0.05}] [expr {$x + 0.33}] [expr {$y2 - 0.05}]
+        rect metal1 [expr {$x - 0.15}] [expr {min($edge, $y1) - 0.1}] [expr {$x + 0.15}] [expr {max($edge, $y2) + 0.1}]
+    }
+}
+
 set rb_tail 27.55
 rect metal4 -0.6 -4.5 0.6 $rb_tail
 

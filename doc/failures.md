@@ -95,3 +95,11 @@ With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg
 ## 24. Band attempt 4, a smaller running lag on the drawn cell
 
 Code 0 at ff_hot is 2.399 GHz, over its 2.38 GHz limit, while code 15 at ss_hot has only 0.4 % to spare, so the band must widen at the slow corners' top before tank capacitance can move it down. Each gate resistor of tune_pair became two 1.4 um strips in parallel (152 to 76 ohm), with 12 x 12 um lag capacitors that keep the acquisition lag at 12.4 degrees (tt, extracted). On a scratch copy of the extracted netlist code 15 at ss_hot rose from 2.510 to 2.533 GHz, but the secondaries' common-mode oscillation of entry 14 returned at code 15, 16.8 dB below the carrier at ss_cold_rclow, since the running lag had been damping it. A 128 ohm tap damped it again. With tank_cap at 11.15 um, the drawn cell at commit 5929ff7 met both band rows at the four corners (2.373 GHz at ff_hot, 2.506 GHz at ss_hot, band bench), and the tone, forced-mode and step rows. The model bench then put the phase noise at ff_hot, code 15, at -99.3 dBc/Hz, over the -100 dBc/Hz limit, because with less lag the top codes follow the noise of r more steeply and the amplitude falls. With the tap back at 50 ohm it was still -99.97 dBc/Hz. The change was reverted, and code0_frequency stays open (doc/tuning_pair.md, Section 5.6).
+
+## 25. Taps of the tuning pair joined to vss only through the substrate
+
+Seven of the eight tap islands of the drawn tune_pair (under the acquisition switch and under the dummies of the gate, bias and damping resistors) had contacts and local interconnect but no metal path to the vss pin. DRC and LVS passed, because Magic names the substrate vss. scripts/tap_straps.py on build/layout/tune_pair.gds at commit 4b956d9 listed all seven. The cell now has a metal2 trunk up each side edge, fed from the vss pin on metal1, with a metal1 branch and a via1 to each tap, and tests/test_tap_straps.py checks every drawn leaf for it. gm_pair and tail_mirror each have one tap island, already strapped.
+
+## 26. Tail of the tuning pair over the metal2 DC figure
+
+With the port currents of ff_hot, code 15 (4.29 mA DC in the tail, signoff/density/leaf_currents.toml on the extracted leaves), scripts/current_density.py put 3.57 mA/um on metal2 in the middle source column of tune_pair, 128 % of the technology LEF's 2.8 mA/um at Tj = 90 C. That column serves two fingers, so it carries a quarter of the tail, and it ran into its strap on 0.3 um of metal2 alone. Every source column now also runs into its strap on metal1, through four via1 cuts, which brings the worst tail figure to 2.33 mA/um (83 %) and leaves the lower strap's via3 at 0.43 mA a cut (89 %), as tabled in the layout document, Section 6.

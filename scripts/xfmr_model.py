@@ -17,12 +17,11 @@ MU0    = 4e-7 * math.pi
 # ------------------------------------------------------------------------------
 
 FREQUENCY   = 2.45e9    # Hz, where the Q figures hold
-L_PRIMARY   = 10e-9     # H, whole winding
-L_SECONDARY = 10e-9     # H
+L_PRIMARY   = 12e-9     # H, whole winding
+L_SECONDARY = 12e-9     # H
 K_WINDINGS  = 0.8
 Q_PRIMARY   = 8.0
 Q_SECONDARY = 4.0
-K_STRAY     = 0.002     # I primary to Q primary, 500 um apart
 
 # The overlap capacitance is spread along both windings, whose voltages fall
 # linearly to zero at the centre taps. A sixth of it at each end stores the
@@ -39,10 +38,35 @@ K_HALVES    = 0.6
 # Geometry, stacked octagonal 1:1
 # ------------------------------------------------------------------------------
 
-TURNS    = 5
-OUTER    = 380.0        # um, outer diameter
-WIDTH    = 16.0         # um, both windings
+# The winding with the least plate capacitance at 12 nH, as found by search()
+TURNS    = 6
+OUTER    = 335.4        # um, outer diameter
+WIDTH    = 12.0         # um, both windings
 SPACING  = 2.0          # um, between turns
+
+# Winding search
+SEARCH_TURNS  = range(3, 9)
+SEARCH_WIDTHS = [w / 2 for w in range(12, 41)]     # 6 to 20 um
+MIN_DC_Q      = 15.0    # primary wL / R_dc at 2.45 GHz
+MIN_HOLLOW    = 0.5     # inner over outer diameter
+M5_SHEET      = 0.029   # ohm/sq, met5
+
+# The capacitance falls with the track width, so the width is bounded by loss.
+# The met5 DC resistance alone must leave the primary a Q of at least 15, about
+# twice the model's 8, so that current crowding and substrate loss at 2.45 GHz
+# can take the rest. Inner turns of a fuller coil add loss in the field at its
+# centre and little inductance, so the coil is kept at least half hollow.
+
+# ------------------------------------------------------------------------------
+# Stray coupling between the I and Q primaries
+# ------------------------------------------------------------------------------
+
+# Dipole estimate, k' = 0.002 for two 380 um coils 500 um apart (centre to
+# centre), scaled by the cube of size over spacing
+K_STRAY_REFERENCE = 0.002
+SIZE_REFERENCE    = 380.0   # um
+PITCH_REFERENCE   = 500.0   # um
+PITCH             = 442.0   # um, I to Q coil centres
 
 # ------------------------------------------------------------------------------
 # Kit capacitance rules, nominal, aF/um^2 and aF/um
@@ -124,6 +148,57 @@ def capacitances(turns=TURNS, outer=OUTER, width=WIDTH, spacing=SPACING):
     }
 
 
+def dc_resistance(turns, outer, width, spacing, sheet=M5_SHEET):
+    return sheet * winding_length(turns, outer, width, spacing) / width
+
+
+def outer_for(inductance, turns, width, spacing):
+    """Outer diameter at which equation 13 gives the inductance, um."""
+    low = 2 * (turns * width + (turns - 1) * spacing) + 1e-6
+    high = 5000.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if mohan_inductance(turns, middle, width, spacing) < inductance:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def plate_capacitance(caps):
+    return caps["cps"] + caps["cbs"]
+
+
+def candidates(inductance=L_PRIMARY, spacing=SPACING):
+    """Every winding of the search grid at the inductance that meets the
+    loss and hollowness bounds, least plate capacitance first."""
+    omega_l = 2 * math.pi * FREQUENCY * inductance
+    rows = []
+    for turns in SEARCH_TURNS:
+        for width in SEARCH_WIDTHS:
+            outer = outer_for(inductance, turns, width, spacing)
+            hollow = inner_diameter(turns, outer, width, spacing) / outer
+            dc_q = omega_l / dc_resistance(turns, outer, width, spacing)
+            if dc_q < MIN_DC_Q or hollow < MIN_HOLLOW:
+                continue
+            caps = capacitances(turns, outer, width, spacing)
+            rows.append({"turns": turns, "width": width, "outer": outer,
+                         "hollow": hollow, "dc_q": dc_q,
+                         "plates": plate_capacitance(caps)})
+    return sorted(rows, key=lambda row: row["plates"])
+
+
+def stray_coupling(size=OUTER, pitch=PITCH):
+    ratio = (size / pitch) / (SIZE_REFERENCE / PITCH_REFERENCE)
+    return K_STRAY_REFERENCE * ratio**3
+
+
+def pitch_for(k_stray, size=OUTER):
+    """Coil centre spacing that gives the stray coupling, um."""
+    ratio = (K_STRAY_REFERENCE / k_stray) ** (1 / 3)
+    return size * PITCH_REFERENCE / SIZE_REFERENCE * ratio
+
+
 def series(first, second):
     return first * second / (first + second)
 
@@ -138,8 +213,10 @@ def half_inductance(inductance, k_halves=K_HALVES):
     return inductance / (2 * (1 + k_halves))
 
 
-def stray_half_coupling(k_stray=K_STRAY, k_halves=K_HALVES):
+def stray_half_coupling(k_stray=None, k_halves=K_HALVES):
     """Coupling of each of the four half pairs that sums to k_stray."""
+    if k_stray is None:
+        k_stray = stray_coupling()
     return k_stray * (1 + k_halves) / 2
 
 
@@ -231,6 +308,8 @@ def render():
         f"{FREQUENCY / 1e9:g} GHz",
         f"* {TURNS} turns, {OUTER:g} um outer diameter, {WIDTH:g} um wide, "
         f"{SPACING:g} um spacing, met5 over met4",
+        f"* I and Q coils {PITCH:g} um apart centre to centre, "
+        f"k' = {stray_coupling():.4f} by the dipole estimate",
         f"* Capacitance across the primary, equation 14: "
         f"{primary_capacitance(**caps) * 1e15:.1f} fF",
         f"* Overlap at each end: {OVERLAP_END_SHARE:.3g} of C_ps, the energy of a linear "
@@ -279,12 +358,40 @@ def summary():
         ("winding length, um", winding_length(TURNS, OUTER, WIDTH, SPACING)),
         ("L by equation 13, nH",
          mohan_inductance(TURNS, OUTER, WIDTH, SPACING) * 1e9),
+        ("primary DC Q", 2 * math.pi * FREQUENCY * L_PRIMARY
+         / dc_resistance(TURNS, OUTER, WIDTH, SPACING)),
+        ("coil pitch, um", PITCH),
+        ("k' by dipole estimate", stray_coupling()),
         ("r_p, ohm", series_resistance(L_PRIMARY, Q_PRIMARY)),
         ("r_s, ohm", series_resistance(L_SECONDARY, Q_SECONDARY)),
         *((f"{name}, fF", value * 1e15) for name, value in caps.items()),
         ("Cp by equation 14, fF", primary_capacitance(**caps) * 1e15),
     ]
-    return "\n".join(f"{name:<24} {value:10.2f}" for name, value in rows)
+    text = [f"{name:<24} {value:10.4g}" for name, value in rows]
+    text.append("")
+    text.append("least plate capacitance at the inductance, C_ps + C_bs:")
+    for row in candidates()[:4]:
+        text.append(f"  {row['turns']} turns, {row['width']:4.1f} um, "
+                    f"{row['outer']:6.1f} um outer, hollow {row['hollow']:.2f}, "
+                    f"DC Q {row['dc_q']:5.2f}, {row['plates'] * 1e15:6.0f} fF")
+    return "\n".join(text)
+
+
+def geometry_errors():
+    """Ways in which the drawn geometry departs from its own rules."""
+    errors = []
+    inductance = mohan_inductance(TURNS, OUTER, WIDTH, SPACING)
+    if abs(inductance / L_PRIMARY - 1) > 0.005:
+        errors.append(f"equation 13 gives {inductance * 1e9:.3f} nH, "
+                      f"not {L_PRIMARY * 1e9:g} nH")
+    best = candidates()[0]
+    if (best["turns"], best["width"]) != (TURNS, WIDTH):
+        errors.append(f"the search picks {best['turns']} turns of "
+                      f"{best['width']:g} um, not {TURNS} of {WIDTH:g} um")
+    if stray_coupling() > K_STRAY_REFERENCE * 1.0001:
+        errors.append(f"k' is {stray_coupling():.5f}, over "
+                      f"{K_STRAY_REFERENCE:g}, at {PITCH:g} um")
+    return errors
 
 
 def main(argv=None):
@@ -295,6 +402,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     text = render()
+    errors = geometry_errors()
+    for error in errors:
+        print(f"xfmr_model.py: {error}", file=sys.stderr)
+    if errors:
+        return 1
     if args.check:
         if not args.output.exists() or args.output.read_text() != text:
             print(f"{args.output} is out of date", file=sys.stderr)

@@ -33,23 +33,37 @@ The pair is written flat because ngspice couples inductors with a K element only
 
 ## 3. Geometry
 
-The winding capacitances are estimated from the following geometry. The outer diameter is chosen so that equation 13 of the reference design gives the planned 10 nH.
+The winding capacitances are estimated from the drawn geometry. The outer diameter of each candidate winding is solved from equation 13 of the reference design for the planned 12 nH.
 
     L = 2.25 mu0 n^2 d_avg / (1 + 3.55 rho),   d_avg = (d_out + d_in)/2,   rho = (d_out - d_in)/(d_out + d_in)
 
-The model itself uses exactly 10 nH.
+The model itself uses exactly 12 nH. The winding is the one with the least plate capacitance, C_ps + C_bs, over 3 to 8 turns and tracks of 6 to 20 um in 0.5 um steps at a 2 um spacing. The plate capacitance falls with the track width, so the width is bounded by loss. The DC resistance of the met5 primary at the kit's 29 mohm/sq must leave it a Q (omega L / R_dc at 2.45 GHz) of at least 15, about twice the model's Q of 8, so that current crowding and substrate loss can take the rest. The inner diameter must be at least half the outer diameter, since the inner turns of a fuller coil add loss and little inductance. Both bounds are design assumptions, not extracted figures. `make xfmr-check` fails if the search no longer picks the drawn winding or equation 13 departs from 12 nH by more than 0.5 %.
+
+The best candidates at 12 nH are listed below.
+
+| Turns | Track | Outer diameter | d_in / d_out | DC Q | C_ps + C_bs |
+|---|---|---|---|---|---|
+| 6 | 12.0 um | 335.4 um | 0.51 | 15.17 | 5009 fF |
+| 5 | 12.0 um | 372.4 um | 0.63 | 15.16 | 5015 fF |
+| 5 | 12.5 um | 378.3 um | 0.63 | 15.61 | 5267 fF |
+| 6 | 12.5 um | 341.6 um | 0.50 | 15.61 | 5268 fF |
+
+The five-turn and six-turn windings of a 12 um track differ by 0.1 % in plate capacitance. The six-turn winding is kept, because it is the smaller coil and needs less spacing to the other tank for the same stray coupling. Its geometry is given below.
 
 | Quantity | Value |
 |---|---|
-| Turns, each winding | 5 |
-| Outer diameter | 380 um |
-| Inner diameter | 204 um |
-| Track width | 16 um |
+| Turns, each winding | 6 |
+| Outer diameter | 335.4 um |
+| Inner diameter | 171.4 um |
+| Track width | 12 um |
 | Spacing between turns | 2 um |
 | Primary | met5 |
 | Secondary | met4, under the primary |
-| Winding length, centre line | 4838 um |
-| Inductance by equation 13 | 9.97 nH |
+| Winding length, centre line | 5038 um |
+| Primary DC resistance | 12.2 ohm |
+| Inductance by equation 13 | 12.00 nH |
+
+The stray coupling k' between the I and Q primaries is the dipole estimate, which gives 0.002 for two 380 um coils 500 um apart (centre to centre) and scales with the cube of the coil's size over its spacing. The two 335.4 um coils are placed 442 um apart, centre to centre, which gives k' = 0.00199. At the earlier 500 um the same coils would give 0.0014, and a 16 um track of five turns, 418 um across, would give 0.0027.
 
 ## 4. Capacitances
 
@@ -68,56 +82,56 @@ Three departures from plain plate areas are made. The met5 area term to the subs
 
 | Capacitance | Meaning | Value |
 |---|---|---|
-| C_pp | across the primary, from the met5 turn sidewalls | 9.6 fF |
-| C_ss | across the secondary, from the met4 turn sidewalls | 5.7 fF |
-| C_ps | primary to secondary overlap | 5289 fF |
-| C_bp | primary to substrate | 376 fF |
-| C_bs | secondary to substrate | 1007 fF |
+| C_pp | across the primary, from the met5 turn sidewalls | 7.2 fF |
+| C_ss | across the secondary, from the met4 turn sidewalls | 4.3 fF |
+| C_ps | primary to secondary overlap | 4131 fF |
+| C_bp | primary to substrate | 392 fF |
+| C_bs | secondary to substrate | 879 fF |
 
 The capacitance across the primary with the secondary open follows equation 14 of the reference design.
 
     C_p = C_pp + C_bp/8 + (C_ps/4 in series with C_ss + C_bs/8)
 
-With the values above, C_p is 176 fF. Equation 14 takes the secondary as a plain capacitor. In the model the open secondary follows the primary through k, so the overlap capacitance sees only part of the primary voltage and the primary presents less capacitance at 2.45 GHz (Section 6).
+With the values above, C_p is 158.9 fF. Equation 14 takes the secondary as a plain capacitor. In the model the open secondary follows the primary through k, so the overlap capacitance sees only part of the primary voltage and the primary presents less capacitance at 2.45 GHz (Section 6).
 
 ## 5. Element values
 
-The element values written by the script are listed below. Each half winding has L_h = L/(2(1 + k_h)), so the whole winding is 10 nH. The same-half couplings are k and the cross-half couplings k k_h, which keeps the whole-winding coupling at exactly k.
+The element values written by the script are listed below. Each half winding has L_h = L/(2(1 + k_h)), so the whole winding is 12 nH. The same-half couplings are k and the cross-half couplings k k_h, which keeps the whole-winding coupling at exactly k.
 
 | Element | Placement | Value |
 |---|---|---|
-| L_h | each half winding, primary and secondary | 3.125 nH |
-| r_p/2 | in series with each primary half | 9.621 ohm |
-| r_s/2 | in series with each secondary half | 19.24 ohm |
+| L_h | each half winding, primary and secondary | 3.75 nH |
+| r_p/2 | in series with each primary half | 11.55 ohm |
+| r_s/2 | in series with each secondary half | 23.09 ohm |
 | k_h | between the halves of one winding | 0.6 |
 | k | primary half to the secondary half below it | 0.8 |
 | k k_h | primary half to the other secondary half | 0.48 |
-| k'(1 + k_h)/2 | each I primary half to each Q primary half | 0.0016 |
-| C_pp | p1 to p2 | 9.6 fF |
-| C_ss | s1 to s2 | 5.7 fF |
-| C_ps/6 | p1 to s1, and p2 to s2 | 882 fF |
-| C_bp/4 | p1 and p2 to sub | 94 fF |
-| C_bp/2 | pc to sub | 188 fF |
-| C_bs/4 | s1 and s2 to sub | 252 fF |
-| C_bs/2 | sc to sub | 503 fF |
+| k'(1 + k_h)/2 | each I primary half to each Q primary half | 0.00159 |
+| C_pp | p1 to p2 | 7.2 fF |
+| C_ss | s1 to s2 | 4.3 fF |
+| C_ps/6 | p1 to s1, and p2 to s2 | 689 fF |
+| C_bp/4 | p1 and p2 to sub | 98 fF |
+| C_bp/2 | pc to sub | 196 fF |
+| C_bs/4 | s1 and s2 to sub | 220 fF |
+| C_bs/2 | sc to sub | 439 fF |
 
-The overlap capacitance is spread along both windings, and the voltage across it falls linearly from each end to the centre taps. A sixth of C_ps at each end stores the same energy as the distributed overlap for any pair of primary and secondary swings, so that is the share the model uses. The plain 2-pi split of a half at each end overstates the overlap threefold. With halves at the ends, the band measured on the schematic at tt was 2.397 to 2.709 GHz, and ss_cold at code 15 carried a second tone near 3.8 GHz 10 dB below the carrier. With sixths, and the tuning pairs of that time, it was 2.359 to 2.627 GHz at tt (`signoff sim signoff/enkwad.toml band --corner tt`, schematic), and a tone at 3.92 GHz remained at ss_cold, code 15, 16 dB below the carrier (the same bench at ss_cold). That tone came from the secondaries' common mode and is damped in the tuning pairs (doc/tuning_pair.md).
+The overlap capacitance is spread along both windings, and the voltage across it falls linearly from each end to the centre taps. A sixth of C_ps at each end stores the same energy as the distributed overlap for any pair of primary and secondary swings, so that is the share the model uses. The plain 2-pi split of a half at each end overstates the overlap threefold. On the earlier 10 nH winding with halves at the ends, the band measured on the schematic at tt was 2.397 to 2.709 GHz, and ss_cold at code 15 carried a second tone near 3.8 GHz 10 dB below the carrier. With sixths, and the tuning pairs of that time, it was 2.359 to 2.627 GHz at tt (`signoff sim signoff/enkwad.toml band --corner tt`, schematic), and a tone at 3.92 GHz remained at ss_cold, code 15, 16 dB below the carrier (the same bench at ss_cold). That tone came from the secondaries' common mode and is damped in the tuning pairs (doc/tuning_pair.md).
 
-The series resistances follow from r = 2 pi f L / Q at 2.45 GHz, which gives r_p = 19.24 ohm for Q = 8 and r_s = 38.48 ohm for Q = 4. The coupling of the halves, k_h, is an assumption. It sets only the common-mode inductance at the centre tap, L_h(1 - k_h)/2 = 0.63 nH, and none of the differential figures.
+The series resistances follow from r = 2 pi f L / Q at 2.45 GHz, which gives r_p = 23.09 ohm for Q = 8 and r_s = 46.18 ohm for Q = 4. The coupling of the halves, k_h, is an assumption. It sets only the common-mode inductance at the centre tap, L_h(1 - k_h)/2 = 0.75 nH, and none of the differential figures.
 
 ## 6. Bench results
 
 The block bench drives each test circuit with a 1 A AC current and reads the open-circuit impedances at 2.45 GHz. Q, L_p and k come from copies with cscale = 1e-9, so that the winding capacitances do not enter them. The coupling is k^2 = Re((Z_short - Z_p) Z_s) / (Im Z_p Im Z_s), from the primary impedance with the secondary open (Z_p) and shorted (Z_short) and the secondary impedance (Z_s). This form removes the error of sqrt(1 - L_short/L_open), which reads 0.776 with a secondary Q of 4. The sign of k is taken from the transfer impedance, so a wrong dot reads negative. The capacitance the primary presents is Im(Y_full - Y_bare)/omega, with the secondary open. The stray coupling is Im(Z_QI) / sqrt(Im Z_II Im Z_QQ) in the pair.
 
-The figures below were printed by `ngspice -b benches/blocks/xfmr.sp` (or `make xfmr-bench`), run from the repository root on the generated model netlist. No schematic or layout is involved.
+The figures below were printed by `make xfmr-bench` (`ngspice -b benches/blocks/xfmr.sp`), run from the repository root on the generated model netlist at commit f24cfb3. No schematic or layout is involved.
 
 | Figure | Target | Result |
 |---|---|---|
 | xfmr_qp | 8 | 8.000 |
 | xfmr_qs | 4 | 4.000 |
 | xfmr_k | 0.8 | 0.800 |
-| xfmr_lp_nh | 10 | 10.00 |
-| xfmr_cp_ff | about 150 | 153.8 |
-| xfmr_kstray | 0.002 | 0.0020 |
+| xfmr_lp_nh | 12 | 12.00 |
+| xfmr_cp_ff | about 140 | 140.6 |
+| xfmr_kstray | 0.002 | 0.00199 |
 
-The primary presents 153.8 fF at 2.45 GHz, against 176 fF from equation 14.
+The primary presents 140.6 fF at 2.45 GHz, against 158.9 fF from equation 14.

@@ -49,6 +49,36 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 260 160 0 0 {name=RBN[1:0] L=6.66 model=re
 C {lab_pin.sym} 260 130 0 1 {name=l35 lab=srcn[1:0]}
 C {lab_pin.sym} 260 190 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 240 160 0 0 {name=l37 lab=vss}
+T {Wire estimates, met1 0.5 um wide at 25.78 aF/um2 and 40.57 aF/um of
+edge, 94 aF/um in all} 400 -300 0 0 0.2 0.2 {}
+C {capa.sym} 420 -200 0 0 {name=CWIP value=1.4f m=1}
+C {lab_pin.sym} 420 -230 0 0 {name=l41 lab=inp}
+C {lab_pin.sym} 420 -170 0 0 {name=l42 lab=vss}
+T {input to follower gate, 15 um} 440 -210 0 0 0.2 0.2 {}
+C {capa.sym} 620 -200 0 0 {name=CWIN value=1.4f m=1}
+C {lab_pin.sym} 620 -230 0 0 {name=l43 lab=inn}
+C {lab_pin.sym} 620 -170 0 0 {name=l44 lab=vss}
+T {input to follower gate, 15 um} 640 -210 0 0 0.2 0.2 {}
+C {capa.sym} 420 -80 0 0 {name=CWOP value=2.35f m=1}
+C {lab_pin.sym} 420 -110 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 420 -50 0 0 {name=l46 lab=vss}
+T {follower source to sink drains and pin, 25 um} 440 -90 0 0 0.2 0.2 {}
+C {capa.sym} 620 -80 0 0 {name=CWON value=2.35f m=1}
+C {lab_pin.sym} 620 -110 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 620 -50 0 0 {name=l48 lab=vss}
+T {follower source to sink drains and pin, 25 um} 640 -90 0 0 0.2 0.2 {}
+C {capa.sym} 420 40 0 0 {name=CWSP[1:0] value=0.75f m=1}
+C {lab_pin.sym} 420 10 0 0 {name=l49 lab=srcp[1:0]}
+C {lab_pin.sym} 420 70 0 0 {name=l50 lab=vss}
+T {sink source to resistor head, 8 um} 440 30 0 0 0.2 0.2 {}
+C {capa.sym} 620 40 0 0 {name=CWSN[1:0] value=0.75f m=1}
+C {lab_pin.sym} 620 10 0 0 {name=l51 lab=srcn[1:0]}
+C {lab_pin.sym} 620 70 0 0 {name=l52 lab=vss}
+T {sink source to resistor head, 8 um} 640 30 0 0 0.2 0.2 {}
+C {capa.sym} 420 160 0 0 {name=CWG value=3.76f m=1}
+C {lab_pin.sym} 420 130 0 0 {name=l53 lab=ngate}
+C {lab_pin.sym} 420 190 0 0 {name=l54 lab=vss}
+T {gate line across the four sinks, 40 um} 440 150 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -120 0 1 {name=p1 lab=inp}
 C {iopin.sym} -300 -100 0 1 {name=p2 lab=inn}
 C {iopin.sym} -300 -80 0 1 {name=p3 lab=outp}

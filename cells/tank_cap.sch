@@ -5,10 +5,29 @@ V {}
 S {}
 E {}
 T {tank_cap  differential MIM capacitor of one tank} -200 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {11 x 11 um, about 250 fF: about half of the 490 fF tank at tt, so the
-MIM corner spread alone moves the band by about 3 %} 40 -40 0 0 0.2 0.2 {}
+T {Two halves in anti-parallel, so that each tank node carries one met3
+bottom plate. Each half 6.6 x 6.6 um, about 91 fF at tt, about 182 fF
+differential in all.} -200 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=n}
+T {top plate on p} 20 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=n}
+C {lab_pin.sym} 200 30 0 0 {name=l4 lab=p}
+T {top plate on n} 220 -10 0 0 0.2 0.2 {}
+C {capa.sym} 0 160 0 0 {name=C3 value=0.86f m=1}
+C {lab_pin.sym} 0 130 0 0 {name=l5 lab=p}
+C {lab_pin.sym} 0 190 0 0 {name=l6 lab=n}
+T {bottom plates to substrate. Each plate is 6.88 x 6.88 um of met3 (0.14 um
+enclosure of capm), 47.3 um2 at 12.37 aF/um2 and 27.5 um of edge at
+40.99 aF/um, 1.71 fF on each node. The kit's MIM model leaves it out, and
+the cell has no substrate pin, so half of it is placed across p and n,
+which loads the differential mode alike.} 40 120 0 0 0.2 0.2 {}
+C {capa.sym} 0 320 0 0 {name=C4 value=0.45f m=1}
+C {lab_pin.sym} 0 290 0 0 {name=l7 lab=p}
+C {lab_pin.sym} 0 350 0 0 {name=l8 lab=n}
+T {crossover straps, 10 um of 2 um met4 on each node at 8.42 aF/um2 and
+36.68 aF/um of edge, 0.90 fF on each node, half across p and n} 40 290 0 0 0.2 0.2 {}
 C {iopin.sym} -150 -120 0 1 {name=p1 lab=p}
 C {iopin.sym} -150 -100 0 1 {name=p2 lab=n}

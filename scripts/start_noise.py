@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-DENSITY   = 15.7e-12   # A/rtHz, own noise of one tank in acquire (make tank-noise)
+DENSITY   = 14.8e-12   # A/rtHz, own noise of one tank in acquire (make tank-noise)
 SPACING   = 10e-12     # s between draws
 SPAN      = 20e-9      # s of noise from t_start
 SEEDS     = (1, 2)     # I tank, Q tank

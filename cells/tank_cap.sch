@@ -6,22 +6,22 @@ S {}
 E {}
 T {tank_cap  differential MIM capacitor of one tank} -200 -200 0 0 0.3 0.3 {}
 T {Two halves in anti-parallel, so that each tank node carries one met3
-bottom plate. Each half 6.6 x 6.6 um, about 91 fF at tt, about 182 fF
+bottom plate. Each half 6.67 x 6.67 um, about 93 fF at tt, about 186 fF
 differential in all.} -200 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.67 L=6.67 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=n}
 T {top plate on p} 20 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.67 L=6.67 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=n}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=p}
 T {top plate on n} 220 -10 0 0 0.2 0.2 {}
-C {capa.sym} 0 160 0 0 {name=C3 value=0.86f m=1}
+C {capa.sym} 0 160 0 0 {name=C3 value=0.87f m=1}
 C {lab_pin.sym} 0 130 0 0 {name=l5 lab=p}
 C {lab_pin.sym} 0 190 0 0 {name=l6 lab=n}
-T {bottom plates to substrate. Each plate is 6.88 x 6.88 um of met3 (0.14 um
-enclosure of capm), 47.3 um2 at 12.37 aF/um2 and 27.5 um of edge at
-40.99 aF/um, 1.71 fF on each node. The kit's MIM model leaves it out, and
+T {bottom plates to substrate. Each plate is 6.95 x 6.95 um of met3 (0.14 um
+enclosure of capm), 48.3 um2 at 12.37 aF/um2 and 27.8 um of edge at
+40.99 aF/um, 1.74 fF on each node. The kit's MIM model leaves it out, and
 the cell has no substrate pin, so half of it is placed across p and n,
 which loads the differential mode alike.} 40 120 0 0 0.2 0.2 {}
 C {capa.sym} 0 320 0 0 {name=C4 value=0.45f m=1}

@@ -42,7 +42,7 @@ The macro is specified over the conditions below. Each corner of sign-off combin
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um with their channels at 0.9 V, plus 20 fF of wire. The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells. The ibias pin sits between 0.40 V (ss_cold) and 0.99 V (ff_hot) above vss while running (doc/bias_dist.md), so the chip's bias generator must hold its 50 uA down to 0.4 V.
+Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um plus 20 fF of wire. Their channels sit one kit threshold below the output's DC level, as a passive mixer driven by this LO would be biased, so the switches conduct over about half of each period (0.235 V under a 0.837 V output at tt, code 15). The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells. The ibias pin sits between 0.40 V (ss_cold) and 0.99 V (ff_hot) above vss while running (doc/bias_dist.md), so the chip's bias generator must hold its 50 uA down to 0.4 V.
 
 ## 4. Results
 

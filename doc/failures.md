@@ -95,3 +95,15 @@ With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg
 ## 24. Band attempt 4, a smaller running lag on the drawn cell
 
 Code 0 at ff_hot is 2.399 GHz, over its 2.38 GHz limit, while code 15 at ss_hot has only 0.4 % to spare, so the band must widen at the slow corners' top before tank capacitance can move it down. Each gate resistor of tune_pair became two 1.4 um strips in parallel (152 to 76 ohm), with 12 x 12 um lag capacitors that keep the acquisition lag at 12.4 degrees (tt, extracted). On a scratch copy of the extracted netlist code 15 at ss_hot rose from 2.510 to 2.533 GHz, but the secondaries' common-mode oscillation of entry 14 returned at code 15, 16.8 dB below the carrier at ss_cold_rclow, since the running lag had been damping it. A 128 ohm tap damped it again. With tank_cap at 11.15 um, the drawn cell at commit 5929ff7 met both band rows at the four corners (2.373 GHz at ff_hot, 2.506 GHz at ss_hot, band bench), and the tone, forced-mode and step rows. The model bench then put the phase noise at ff_hot, code 15, at -99.3 dBc/Hz, over the -100 dBc/Hz limit, because with less lag the top codes follow the noise of r more steeply and the amplitude falls. With the tap back at 50 ohm it was still -99.97 dBc/Hz. The change was reverted, and code0_frequency stays open (doc/tuning_pair.md, Section 5.6).
+
+## 25. Band on the 12 nH transformer with tank_cap halves of 6.6 um
+
+The transformer was moved to 12 nH on the six-turn 12 um winding (C_ps 4.13 pF, C_bs 0.88 pF, doc/transformer.md), tank_cap was split into two anti-parallel halves of 6.6 um (about 182 fF, the area of one 9.4 um capacitor) with its bottom plates, the buffer got its wire estimates and the mixer load was biased to conduct. The band bench then gave code 0 at 2.378 GHz at ff_hot and code 15 at 2.522 GHz at ss_hot (`signoff sim signoff/enkwad.toml band` at each corner, commit d11d79f, drawn leaves extracted). Both limits are met, but code 0 at ff_hot keeps only 0.07 % against the design's target of 2.36 GHz, so the capacitor was enlarged.
+
+## 26. Band with tank_cap halves of 6.7 um
+
+Halves of 6.7 um (about 188 fF) moved code 0 at ff_hot to 2.365 GHz and code 15 at ss_hot to 2.506 GHz (the same bench on uncommitted sizes). Code 15 at ss_hot falls by about 16 MHz and code 0 at ff_hot by about 13 MHz for 0.1 um on both halves, which add 5.4 fF across the tank. That is about 1.5 MHz at code 15, ss_hot, for each fF from a tank node to ground, against the 1 MHz first estimated. The target of 2.52 GHz at code 15 was then missed.
+
+## 27. Band targets out of reach of tank_cap
+
+Over entries 25 and 26 the ratio of code 15 at ss_hot to code 0 at ff_hot stays at 1.060, while the design's targets (at most 2.36 GHz at code 0, ff_hot, and at least 2.52 GHz at code 15, ss_hot) need 1.068. The tank capacitor moves both ends together, so it cannot meet both targets. It is sized at 6.67 um, which puts the two ends at equal margins from the specification's limits: 2.369 GHz at code 0, ff_hot (0.46 % under 2.38 GHz) and 2.511 GHz at code 15, ss_hot (0.42 % over 2.50 GHz) (band bench at commit d2bdd7b). Scratch runs of the five-turn winding (architecture document, Section 4) had reached 1.063 without the buffer's wire estimates, the tank_cap bottom plates and the conducting mixer load were added. The remaining levers lie in the tuning path (DAC current at code 15, the tuning pairs' running lag), not in the tank.

@@ -12,21 +12,21 @@ A 1 A current across ip and in gives the tank impedance |Z| in an .ac run and is
 
 ## 3. Results
 
-The figures below were printed by `make tank-noise` (schematic, tt) and by a copy of the deck with code 15 and acquire high. The copy was made with `sed -e 's/^\.param code    = 8$/.param code    = 15/' -e 's/^\.param acquire = 0$/.param acquire = 1/' benches/blocks/tank_noise.sp`. Both runs used the transformer model with 0.88 pF from primary to secondary on each side. Each run takes about 5 s of CPU time.
+The figures below were printed by `make tank-noise` (schematic, tt) and by a copy of the deck with code 15 and acquire high, at commit d2bdd7b. The copy was made with `sed -e 's/^\.param code    = 8$/.param code    = 15/' -e 's/^\.param acquire = 0$/.param acquire = 1/' benches/blocks/tank_noise.sp`. Both runs used the 12 nH transformer model with 0.69 pF from primary to secondary at each end, and tank_cap as two halves of 6.67 um. Each run takes about 5 s of CPU time.
 
 | Figure | Name printed | Code 8, acquire low | Code 15, acquire high |
 |---|---|---|---|
-| Tail current of tank I | op_tail_ma | 1.134 mA | 1.134 mA |
-| Tank common mode | op_tank_cm_v | 1.795 V | 1.795 V |
-| Tank impedance at 2.4 GHz | tank_z_ohm | 143.8 ohm | 132.9 ohm |
-| Own density of tank I | tank_in_pa_rthz | 15.3 pA/rtHz | 15.7 pA/rtHz |
-| Tank Q noise referred to tank I | tank_in_coupled_pa_rthz | 26.2 pA/rtHz | 28.6 pA/rtHz |
+| Tail current of tank I | op_tail_ma | 1.183 mA | 1.183 mA |
+| Tank common mode | op_tank_cm_v | 1.793 V | 1.793 V |
+| Tank impedance at 2.4 GHz | tank_z_ohm | 141.5 ohm | 128.8 ohm |
+| Own density of tank I | tank_in_pa_rthz | 14.3 pA/rtHz | 14.7 pA/rtHz |
+| Tank Q noise referred to tank I | tank_in_coupled_pa_rthz | 22.1 pA/rtHz | 24.6 pA/rtHz |
 | Bias, buffers and loads | tank_in_rest_pa_rthz | 0.5 pA/rtHz | 0.5 pA/rtHz |
-| All noise referred to tank I | tank_in_total_pa_rthz | 30.4 pA/rtHz | 32.7 pA/rtHz |
-| Share of the tuning-pair gate network resistors | poly_share_pct | 38.1 % | 37.9 % |
+| All noise referred to tank I | tank_in_total_pa_rthz | 26.4 pA/rtHz | 28.7 pA/rtHz |
+| Share of the tuning-pair gate network resistors | poly_share_pct | 27.2 % | 28.1 % |
 | Poly resistor noise over sqrt(4kT/R) | poly_noise_ratio | 1.000 | 1.000 |
-| Draw sigma for 10 ps draws | sigma_ua | 3.42 uA | 3.52 uA |
+| Draw sigma for 10 ps draws | sigma_ua | 3.21 uA | 3.30 uA |
 
 The own density replaces the earlier estimate of 6 pA/rtHz, which counted only 4kTG with a noise factor of 2. In a scratch copy of the deck swept from 2.2 to 2.8 GHz at code 8, with the earlier gate network of the tuning pairs, it stayed between 15.0 and 16.1 pA/rtHz, so a white source is a fair model. The total across ip and in would count tank Q's noise twice and is not used for the seeds. The transient benches inject the noise from 5 ns before core_en for 20 ns, so most of it falls within acquire, and the acquire figure applies.
 
-The seeded sources use the acquire figure, 15.7 pA/rtHz, which scripts/start_noise.py writes into benches/start_noise.spice as a draw sigma of 3.51 uA.
+The seeded sources use 14.8 pA/rtHz, the acquire figure of the same deck with tank_cap halves of 6.6 um, which scripts/start_noise.py writes into benches/start_noise.spice as a draw sigma of 3.31 uA. The final halves of 6.67 um give 14.75 pA/rtHz, 0.4 % less. The 10 nH tank of commit 4b956d9 gave 14.8 pA/rtHz in the same run, so the 15.7 pA/rtHz used until then came from an earlier gate network of the tuning pairs.

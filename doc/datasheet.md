@@ -4,7 +4,7 @@
 
 Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler motion sensor. It drives the I/Q downconversion mixers of the sensor's receiver and wakes from power-down in under 200 ns, so the front end can be pulsed at a low duty cycle.
 
-Each of the I and Q tanks is the primary of a 1:1 transformer (10 nH, k = 0.8, primary Q of 8 at 2.45 GHz) with a cap_mim_m3_1 tank capacitor and a cross-coupled nfet_01v8 pair across it. A tuning pair, driven by the other tank, steers a tuning current through the secondary. That current couples I to Q, which sets the quadrature, and lowers the inductance seen by the tank to Lp + alpha M, which sets the frequency. There is no varactor. A 4-bit binary-weighted current-steering DAC sets the tuning current from the code pins, and source followers buffer the four outputs into the mixer gates. The tails, the DAC units and the buffer sinks hang on one degenerated nfet gate line fed from the 50 uA reference, so the reference's noise is common to the core and tuning currents. A SystemVerilog sequencer of 18 sky130_fd_sc_hd cells releases the bias, then the core with one cycle of mode acquisition, and then raises ready.
+Each of the I and Q tanks is the primary of a 1:1 transformer (12 nH, k = 0.8, primary Q of 8 at 2.45 GHz) with a cap_mim_m3_1 tank capacitor and a cross-coupled nfet_01v8 pair across it. A tuning pair, driven by the other tank, steers a tuning current through the secondary. That current couples I to Q, which sets the quadrature, and lowers the inductance seen by the tank to Lp + alpha M, which sets the frequency. There is no varactor. A 4-bit binary-weighted current-steering DAC sets the tuning current from the code pins, and source followers buffer the four outputs into the mixer gates. The tails, the DAC units and the buffer sinks hang on one degenerated nfet gate line fed from the 50 uA reference, so the reference's noise is common to the core and tuning currents. A SystemVerilog sequencer of 18 sky130_fd_sc_hd cells releases the bias, then the core with one cycle of mode acquisition, and then raises ready.
 
 ```
  ibias ─► bias_dist ─► tail_mirror ─► gm_pair I ── tank I ─► sf_buffer I ─► lo_ip/lo_in

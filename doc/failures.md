@@ -106,4 +106,4 @@ Halves of 6.7 um (about 188 fF) moved code 0 at ff_hot to 2.365 GHz and code 15 
 
 ## 27. Band targets out of reach of tank_cap
 
-Over entries 25 and 26 the ratio of code 15 at ss_hot to code 0 at ff_hot stays at 1.060, while the design's targets (at most 2.36 GHz at code 0, ff_hot, and at least 2.52 GHz at code 15, ss_hot) need 1.068. The tank capacitor moves both ends together, so it cannot meet both targets. It is sized at 6.67 um, which puts the two ends at equal margins from the specification's limits: 2.369 GHz at code 0, ff_hot (0.46 % under 2.38 GHz) and 2.511 GHz at code 15, ss_hot (0.42 % over 2.50 GHz) (band bench at commit d2bdd7b). Scratch runs of the five-turn winding (architecture document, Section 4) had reached 1.063 without the buffer's wire estimates, the tank_cap bottom plates and the conducting mixer load were added. The remaining levers lie in the tuning path (DAC current at code 15, the tuning pairs' running lag), not in the tank.
+Over entries 25 and 26 the ratio of code 15 at ss_hot to code 0 at ff_hot stays at 1.060, while the design's targets (at most 2.36 GHz at code 0, ff_hot, and at least 2.52 GHz at code 15, ss_hot) need 1.068. The tank capacitor moves both ends together, so it cannot meet both targets. It is sized at 6.67 um, which puts the two ends at equal margins from the specification's limits: 2.369 GHz at code 0, ff_hot (0.46 % under 2.38 GHz) and 2.511 GHz at code 15, ss_hot (0.42 % over 2.50 GHz) (band bench at commit d2bdd7b). Scratch runs of the five-turn winding (architecture document, Section 4) had reached 1.063 without the buffer's wire estimates, the tank_cap bottom plates and the conducting mixer load were added. Two scratch runs at 6.67 um at ss_hot and ff_hot show that neither the winding nor the mixer load sets the ratio. The five-turn winding of 372.4 um gave 2.498 and 2.357 GHz, and the mixer channels held at 0.9 V as before gave 2.511 and 2.369 GHz, a ratio of 1.060 in both. The remaining levers lie in the tuning path (DAC current at code 15, the tuning pairs' running lag), not in the tank.

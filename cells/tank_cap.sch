@@ -7,7 +7,8 @@ E {}
 T {tank_cap  differential MIM capacitor of one tank} -200 -200 0 0 0.3 0.3 {}
 T {Two halves in anti-parallel, so that each tank node carries one met3
 bottom plate. Each half 6.67 x 6.67 um, about 93 fF at tt, about 186 fF
-differential in all.} -200 -170 0 0 0.2 0.2 {}
+differential in all, which puts code 0 at ff_hot and code 15 at ss_hot
+equally far inside their limits.} -200 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.67 L=6.67 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=n}

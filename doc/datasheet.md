@@ -4,7 +4,7 @@
 
 Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler motion sensor. It drives the I/Q downconversion mixers of the sensor's receiver and wakes from power-down in under 200 ns, so the front end can be pulsed at a low duty cycle.
 
-Each of the I and Q tanks is the primary of a 1:1 transformer (10 nH, k = 0.8, primary Q of 8 at 2.45 GHz) with a cap_mim_m3_1 tank capacitor and a cross-coupled nfet_01v8 pair across it. A tuning pair, driven by the other tank, steers a tuning current through the secondary. That current couples I to Q, which sets the quadrature, and lowers the inductance seen by the tank to Lp + alpha M, which sets the frequency. There is no varactor. A 4-bit binary-weighted current-steering DAC sets the tuning current from the code pins, and source followers buffer the four outputs into the mixer gates. The tails, the DAC units and the buffer sinks hang on one degenerated nfet gate line fed from the 50 uA reference, so the reference's noise is common to the core and tuning currents. A SystemVerilog sequencer of 18 sky130_fd_sc_hd cells releases the bias, then the core with one cycle of mode acquisition, and then raises ready.
+Each of the I and Q tanks is the primary of a 1:1 transformer (12 nH, k = 0.8, primary Q of 8 at 2.45 GHz) with a cap_mim_m3_1 tank capacitor and a cross-coupled nfet_01v8 pair across it. A tuning pair, driven by the other tank, steers a tuning current through the secondary. That current couples I to Q, which sets the quadrature, and lowers the inductance seen by the tank to Lp + alpha M, which sets the frequency. There is no varactor. A 4-bit binary-weighted current-steering DAC sets the tuning current from the code pins, and source followers buffer the four outputs into the mixer gates. The tails, the DAC units and the buffer sinks hang on one degenerated nfet gate line fed from the 50 uA reference, so the reference's noise is common to the core and tuning currents. A SystemVerilog sequencer of 18 sky130_fd_sc_hd cells releases the bias, then the core with one cycle of mode acquisition, and then raises ready.
 
 ```
  ibias ─► bias_dist ─► tail_mirror ─► gm_pair I ── tank I ─► sf_buffer I ─► lo_ip/lo_in
@@ -42,7 +42,7 @@ The macro is specified over the conditions below. Each corner of sign-off combin
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um with their channels at 0.9 V, plus 20 fF of wire. The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells. The ibias pin sits between 0.40 V (ss_cold) and 0.99 V (ff_hot) above vss while running (doc/bias_dist.md), so the chip's bias generator must hold its 50 uA down to 0.4 V.
+Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v8 gates of W = 5 um and L = 0.15 um plus 20 fF of wire. Their channels sit one kit threshold below the output's DC level, as a passive mixer driven by this LO would be biased, so the switches conduct over about half of each period (0.235 V under a 0.837 V output at tt, code 15). The benches feed the reference from a kit nfet sink and the sequencer's inputs through kit buffer cells. The ibias pin sits between 0.40 V (ss_cold) and 0.99 V (ff_hot) above vss while running (doc/bias_dist.md), so the chip's bias generator must hold its 50 uA down to 0.4 V.
 
 ## 4. Results
 

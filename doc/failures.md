@@ -103,3 +103,15 @@ Seven of the eight tap islands of the drawn tune_pair (under the acquisition swi
 ## 26. Tail of the tuning pair over the metal2 DC figure
 
 With the port currents of ff_hot, code 15 (4.29 mA DC in the tail, signoff/density/leaf_currents.toml on the extracted leaves), scripts/current_density.py put 3.57 mA/um on metal2 in the middle source column of tune_pair, 128 % of the technology LEF's 2.8 mA/um at Tj = 90 C. That column serves two fingers, so it carries a quarter of the tail, and it ran into its strap on 0.3 um of metal2 alone. Every source column now also runs into its strap on metal1, through four via1 cuts, which brings the worst tail figure to 2.33 mA/um (83 %) and leaves the lower strap's via3 at 0.43 mA a cut (89 %), as tabled in the layout document, Section 6.
+
+## 27. Band on the 12 nH transformer with tank_cap halves of 6.6 um
+
+The transformer was moved to 12 nH on the six-turn 12 um winding (C_ps 4.13 pF, C_bs 0.88 pF, doc/transformer.md), tank_cap was split into two anti-parallel halves of 6.6 um (about 182 fF, the area of one 9.4 um capacitor) with its bottom plates, the buffer got its wire estimates and the mixer load was biased to conduct. The band bench then gave code 0 at 2.378 GHz at ff_hot and code 15 at 2.522 GHz at ss_hot (`signoff sim signoff/enkwad.toml band` at each corner, commit d11d79f, drawn leaves extracted). Both limits are met, but code 0 at ff_hot keeps only 0.07 % against the design's target of 2.36 GHz, so the capacitor was enlarged.
+
+## 28. Band with tank_cap halves of 6.7 um
+
+Halves of 6.7 um (about 188 fF) moved code 0 at ff_hot to 2.365 GHz and code 15 at ss_hot to 2.506 GHz (the same bench on uncommitted sizes). Code 15 at ss_hot falls by about 16 MHz and code 0 at ff_hot by about 13 MHz for 0.1 um on both halves, which add 5.4 fF across the tank. That is about 1.5 MHz at code 15, ss_hot, for each fF from a tank node to ground, against the 1 MHz first estimated. The target of 2.52 GHz at code 15 was then missed.
+
+## 29. Band targets out of reach of tank_cap
+
+Over entries 27 and 28 the ratio of code 15 at ss_hot to code 0 at ff_hot stays at 1.060, while the design's targets (at most 2.36 GHz at code 0, ff_hot, and at least 2.52 GHz at code 15, ss_hot) need 1.068. The tank capacitor moves both ends together, so it cannot meet both targets. It is sized at 6.67 um, which puts the two ends at equal margins from the specification's limits: 2.369 GHz at code 0, ff_hot (0.46 % under 2.38 GHz) and 2.511 GHz at code 15, ss_hot (0.42 % over 2.50 GHz) (band bench at commit d2bdd7b). Scratch runs of the five-turn winding (architecture document, Section 4) had reached 1.063 without the buffer's wire estimates, the tank_cap bottom plates and the conducting mixer load were added. Two scratch runs at 6.67 um at ss_hot and ff_hot show that neither the winding nor the mixer load sets the ratio. The five-turn winding of 372.4 um gave 2.498 and 2.357 GHz, and the mixer channels held at 0.9 V as before gave 2.511 and 2.369 GHz, a ratio of 1.060 in both. The remaining levers lie in the tuning path (DAC current at code 15, the tuning pairs' running lag), not in the tank.

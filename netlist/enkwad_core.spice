@@ -34,8 +34,8 @@ xdac   vdd vss ngate core_en_b tune0_b tune1_b tune2_b tune3_b tunei tuneq tune_
 
 xgm_i  ip in taili vss                                  gm_pair
 xgm_q  qp qn tailq vss                                  gm_pair
-xcap_i ip in                                            tank_cap
-xcap_q qp qn                                            tank_cap
+xcap_i ip in vss                                        tank_cap
+xcap_q qp qn vss                                        tank_cap
 xxfmr  ip in vdd is1 is2 isc qp qn vdd qs1 qs2 qsc vss  xfmr_pair
 
 * ------------------------------------------------------------------------------

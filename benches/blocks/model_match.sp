@@ -66,8 +66,8 @@ xcode15 vdd ngate core_en acquire tune15_i tune15_q match_load code=15
 
 vcap_i cap_ip 0 dc 0 ac 1
 vcap_q cap_qp 0 dc 0 ac 1
-xcap_i cap_ip 0 tank_cap
-xcap_q cap_qp 0 tank_cap
+xcap_i cap_ip 0 0 tank_cap
+xcap_q cap_qp 0 0 tank_cap
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ xdac  vdd 0 ngate core_en tune0 tune1 tune2 tune3 tunei tuneq tune_dac
 * As in model_tank.sp, and the other tank's tuning pair hangs its gates on ip
 * and in, its drains on sources at its secondary's DC level
 xxfmr    ip in vdd is1 is2 isc 0 xfmr
-xcap     ip in tank_cap
+xcap     ip in 0 tank_cap
 xtune    vdd vdd park_p park_n isc tunei acquire vdd 0 tune_pair
 vpark_p  park_p isc 0
 vpark_n  park_n isc 0

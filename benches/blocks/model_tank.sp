@@ -50,7 +50,7 @@ vtuneq tuneq 0 1.0
 * drains sit on sources at the secondary's DC level, since the pair bench
 * counts their current.
 xxfmr    ip in vdd is1 is2 isc 0 xfmr
-xcap     ip in tank_cap
+xcap     ip in 0 tank_cap
 xtune    vdd vdd park_p park_n isc tunei acquire vdd 0 tune_pair
 vpark_p  park_p isc 0
 vpark_n  park_n isc 0

@@ -24,7 +24,7 @@ xbuf_tune3    tune3    vss vss vdd vdd tune3_b    sky130_fd_sc_hd__buf_2
 * Bias, tails and tuning DAC on one gate line
 * ------------------------------------------------------------------------------
 
-xbias  ibias bias_en_b bias_off_b ngate vdd vss         bias_dist
+xbias  ibias bias_en_b bias_off_b core_en_b acquire_b ngate vdd vss bias_dist
 xtail  ngate core_en_b taili tailq vss                  tail_mirror
 xdac   vdd vss ngate core_en_b tune0_b tune1_b tune2_b tune3_b tunei tuneq tune_dac
 

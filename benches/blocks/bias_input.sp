@@ -26,7 +26,9 @@ vbias_off   bias_off    0 pwl(0 {vdd} {t_enable} {vdd} {t_enable + edge} 0)
 * Copy on the fixture's transistor sink
 * ------------------------------------------------------------------------------
 
-xfixture   ibias_fixture bias_en bias_off line_fixture vdd_fixture 0 bias_dist
+* core_en and acquire low, so the gate-line filter stays bypassed, as in the
+* macro until acquisition ends
+xfixture   ibias_fixture bias_en bias_off 0 0 line_fixture vdd_fixture 0 bias_dist
 vsink      ibias_fixture sink_in 0
 xsink      sink_in ref_supply 0 ref_sink
 cline_fix  line_fixture 0 100f
@@ -36,7 +38,7 @@ cline_fix  line_fixture 0 100f
 * ------------------------------------------------------------------------------
 
 * The ideal sink runs in power-down too, so the clamp must carry it
-xideal     ibias_ideal bias_en bias_off line_ideal vdd_ideal 0 bias_dist
+xideal     ibias_ideal bias_en bias_off 0 0 line_ideal vdd_ideal 0 bias_dist
 iideal     ibias_ideal 0 50u
 cline_idl  line_ideal 0 100f
 

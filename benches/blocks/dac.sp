@@ -36,7 +36,9 @@ iref ibias vss 50u
 
 vbias_en  bias_en  0 {vdd}
 vbias_off bias_off 0 0
-xbias ibias bias_en bias_off ngate vdd_bench vss bias_dist
+* The code changes every slot, which the macro never does once acquisition
+* has ended, so the gate-line filter stays bypassed from core_en on
+xbias ibias bias_en bias_off core_en core_en ngate vdd_bench vss bias_dist
 
 * ------------------------------------------------------------------------------
 * Enable and code through kit buffers

@@ -3,9 +3,9 @@ bias line, tails and DAC of enkwad, currents and the noise of their ratio
 * ==============================================================================
 * model_dac.sp  tail and DAC currents and the relative noise of r
 * ==============================================================================
-* One bias_dist feeds the tail mirror and a DAC at each of codes 0, 5, 10
-* and 15 on its gate line. Zero-volt sources sense each output on its way to
-* a pair at its DC level. rel_C is ln(Itune) - ln(Icore) at code C, so its
+* Each of codes 0, 5, 10 and 15 has its own bias chain, with a bias_dist
+* feeding the tail mirror, a DAC and the buffer sinks on its gate line.
+* Zero-volt sources sense each output on its way to a pair at its DC level. rel_C is ln(Itune) - ln(Icore) at code C, so its
 * .noise at 1 MHz is the relative noise of r, in which the gate line's noise
 * cancels. The noise of ln(Icore) and ln(Itune) alone gives their correlated
 * part, the relative noise common to both currents. The 1 nA inside each
@@ -17,35 +17,37 @@ bias line, tails and DAC of enkwad, currents and the noise of their ratio
 .param c_gate = 100f
 
 * ------------------------------------------------------------------------------
-* Supplies, reference and static enables
+* Supplies and static enables
 * ------------------------------------------------------------------------------
 
 vsupply vdd        0 {vdd}
 vref    ref_supply 0 {vdd}
-xref    ibias ref_supply 0 ref_sink
 
 vbias_en  bias_en  0 {vdd}
 vbias_off bias_off 0 0
 vcore_en  core_en  0 {vdd}
 vacquire  acquire  0 0
 
-xbias      ibias bias_en bias_off ngate vdd 0 bias_dist
+* ------------------------------------------------------------------------------
+* One bias chain per code
+* ------------------------------------------------------------------------------
+* Each code has its own reference, bias_dist, tails, DAC and buffer sinks, so
+* that its gate line carries the macro's load. The line's capacitance sets
+* the corner of the filter in bias_dist, and four DACs on one line would
+* lower it.
+
+.subckt chain vdd ref_supply bias_en bias_off core_en acquire sense_core sense_tune code=0
+xref       ibias ref_supply 0 ref_sink
+xbias      ibias bias_en bias_off core_en acquire ngate vdd 0 bias_dist
 cgate_line ngate 0 {c_gate}
 
-* ------------------------------------------------------------------------------
-* Tails into gm pairs
-* ------------------------------------------------------------------------------
-
+* tails into gm pairs
 xtail       ngate core_en taili tailq 0 tail_mirror
 vsense_core core_tail taili 0
 xgm_i       vdd vdd core_tail 0 gm_pair
 xgm_q       vdd vdd tailq 0 gm_pair
 
-* ------------------------------------------------------------------------------
 * DAC outputs into tuning pairs
-* ------------------------------------------------------------------------------
-
-.subckt dac_load vdd ngate core_en acquire sense code=0
 vbit0  bit0 0 {vdd * (code % 2)}
 vbit1  bit1 0 {vdd * (floor(code / 2) % 2)}
 vbit2  bit2 0 {vdd * (floor(code / 4) % 2)}
@@ -54,24 +56,33 @@ xdac   vdd 0 ngate core_en bit0 bit1 bit2 bit3 outi outq tune_dac
 vsense pair_tail outi 0
 xpairi vdd vdd tapi tapi tapi pair_tail acquire vdd 0 tune_pair
 xpairq vdd vdd tapq tapq tapq outq acquire vdd 0 tune_pair
-bsense sense 0 v = i(vsense)
-.ends dac_load
 
-xcode0  vdd ngate core_en acquire sense0  dac_load code=0
-xcode5  vdd ngate core_en acquire sense5  dac_load code=5
-xcode10 vdd ngate core_en acquire sense10 dac_load code=10
-xcode15 vdd ngate core_en acquire sense15 dac_load code=15
+* buffer sinks on the same line
+xbuf_i vdd vdd lo_ip lo_in ngate vdd 0 sf_buffer
+xbuf_q vdd vdd lo_qp lo_qn ngate vdd 0 sf_buffer
 
-blncore lncore 0 v = ln(abs(i(vsense_core)) + 1n)
+bcore sense_core 0 v = i(vsense_core)
+btune sense_tune 0 v = i(vsense)
+.ends chain
+
+xcode0  vdd ref_supply bias_en bias_off core_en acquire core0  sense0  chain code=0
+xcode5  vdd ref_supply bias_en bias_off core_en acquire core5  sense5  chain code=5
+xcode10 vdd ref_supply bias_en bias_off core_en acquire core10 sense10 chain code=10
+xcode15 vdd ref_supply bias_en bias_off core_en acquire core15 sense15 chain code=15
+
+blncore0 lncore0 0 v = ln(abs(v(core0)) + 1n)
+blncore5 lncore5 0 v = ln(abs(v(core5)) + 1n)
+blncore10 lncore10 0 v = ln(abs(v(core10)) + 1n)
+blncore15 lncore15 0 v = ln(abs(v(core15)) + 1n)
 blntune0  lntune0  0 v = ln(abs(v(sense0)) + 1n)
 blntune5  lntune5  0 v = ln(abs(v(sense5)) + 1n)
 blntune10 lntune10 0 v = ln(abs(v(sense10)) + 1n)
 blntune15 lntune15 0 v = ln(abs(v(sense15)) + 1n)
 
-brel0  rel0  0 v = ln(abs(v(sense0)) + 1n) - ln(abs(i(vsense_core)) + 1n)
-brel5  rel5  0 v = ln(abs(v(sense5)) + 1n) - ln(abs(i(vsense_core)) + 1n)
-brel10 rel10 0 v = ln(abs(v(sense10)) + 1n) - ln(abs(i(vsense_core)) + 1n)
-brel15 rel15 0 v = ln(abs(v(sense15)) + 1n) - ln(abs(i(vsense_core)) + 1n)
+brel0  rel0  0 v = ln(abs(v(sense0)) + 1n) - ln(abs(v(core0)) + 1n)
+brel5  rel5  0 v = ln(abs(v(sense5)) + 1n) - ln(abs(v(core5)) + 1n)
+brel10 rel10 0 v = ln(abs(v(sense10)) + 1n) - ln(abs(v(core10)) + 1n)
+brel15 rel15 0 v = ln(abs(v(sense15)) + 1n) - ln(abs(v(core15)) + 1n)
 
 * input of the .noise runs, apart from the circuit
 vinput input 0 dc 0 ac 1
@@ -95,7 +106,9 @@ set num_threads=1
 * A failed operating point falls back to a transient one without an error,
 * so every current is checked against its range
 op
-let icore = i(vsense_core)
+* The chains differ only in their code, so the core figures of chain 0
+* stand for all four
+let icore = v(core0)
 let sane  = (icore gt 0.5m) and (icore lt 2m)
 echo "icore_a = $&icore"
 foreach code 0 5 10 15
@@ -123,7 +136,7 @@ end
 * ------------------------------------------------------------------------------
 
 * The caller takes the correlated part, (S_tune + S_core - S_r) / 2
-noise v(lncore) vinput lin 1 1meg 1meg
+noise v(lncore0) vinput lin 1 1meg 1meg
 let density = onoise_spectrum
 echo "core_noise_rthz = $&density"
 foreach code 0 5 10 15

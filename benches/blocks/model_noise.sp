@@ -38,7 +38,7 @@ vtune1    tune1    0 {vdd * (floor(code / 2) % 2)}
 vtune2    tune2    0 {vdd * (floor(code / 4) % 2)}
 vtune3    tune3    0 {vdd * (floor(code / 8) % 2)}
 
-xbias ibias bias_en bias_off ngate vdd 0 bias_dist
+xbias ibias bias_en bias_off core_en acquire ngate vdd 0 bias_dist
 xdac  vdd 0 ngate core_en tune0 tune1 tune2 tune3 tunei tuneq tune_dac
 
 * ------------------------------------------------------------------------------

@@ -29,7 +29,7 @@ vbias_off bias_off 0 0
 vcore_en  core_en  0 {vdd}
 vacquire  acquire  0 0
 
-xbias ibias bias_en bias_off ngate vdd 0 bias_dist
+xbias ibias bias_en bias_off core_en acquire ngate vdd 0 bias_dist
 xtail ngate core_en taili tailq 0 tail_mirror
 vtailq tailq 0 1.2
 

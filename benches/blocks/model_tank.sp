@@ -38,7 +38,7 @@ vtune3    tune3    0 {vdd * (floor(code / 8) % 2)}
 * ------------------------------------------------------------------------------
 
 * The Q output sinks into a source at the level of a tuning-pair tail
-xbias  ibias bias_en bias_off ngate vdd 0 bias_dist
+xbias  ibias bias_en bias_off core_en acquire ngate vdd 0 bias_dist
 xdac   vdd 0 ngate core_en tune0 tune1 tune2 tune3 tunei tuneq tune_dac
 vtuneq tuneq 0 1.0
 

@@ -142,7 +142,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -270 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1680 -240 0 0 {name=l62 lab=tune3,tune2,tune1,tune0}
+C {lab_pin.sym} 1680 -240 0 0 {name=l62 lab=tune_slow3,tune_slow2,tune_slow1,tune_slow0}
 C {lab_pin.sym} 1720 -210 0 1 {name=l63 lab=tuneb3,tuneb2,tuneb1,tuneb0}
 C {lab_pin.sym} 1720 -240 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MIN[3:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -150,7 +150,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -190 0 1 {name=l65 lab=tuneb3,tuneb2,tuneb1,tuneb0}
-C {lab_pin.sym} 1680 -160 0 0 {name=l66 lab=tune3,tune2,tune1,tune0}
+C {lab_pin.sym} 1680 -160 0 0 {name=l66 lab=tune_slow3,tune_slow2,tune_slow1,tune_slow0}
 C {lab_pin.sym} 1720 -130 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1720 -160 0 1 {name=l68 lab=vss}
 T {code inverters 2/0.15, 1/0.15: static code, small load} 1760 -220 0 0 0.2 0.2 {}
@@ -199,7 +199,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 50 0 1 {name=l89 lab=dump_mid[3:0]}
-C {lab_pin.sym} 2080 80 0 0 {name=l90 lab=tune3,tune2,tune1,tune0}
+C {lab_pin.sym} 2080 80 0 0 {name=l90 lab=tune_slow3,tune_slow2,tune_slow1,tune_slow0}
 C {lab_pin.sym} 2120 110 0 1 {name=l91 lab=dump3,dump2,dump1,dump0}
 C {lab_pin.sym} 2120 80 0 1 {name=l92 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MDNA[3:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -215,7 +215,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2280 170 0 1 {name=l97 lab=dump3,dump2,dump1,dump0}
-C {lab_pin.sym} 2240 200 0 0 {name=l98 lab=tune3,tune2,tune1,tune0}
+C {lab_pin.sym} 2240 200 0 0 {name=l98 lab=tune_slow3,tune_slow2,tune_slow1,tune_slow0}
 C {lab_pin.sym} 2280 230 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 2280 200 0 1 {name=l100 lab=vss}
 T {steerK = tuneK and core_en, dumpK = not tuneK and core_en.
@@ -230,3 +230,63 @@ C {iopin.sym} -500 -180 0 1 {name=p7 lab=tune2}
 C {iopin.sym} -500 -160 0 1 {name=p8 lab=tune3}
 C {iopin.sym} -500 -140 0 1 {name=p9 lab=outi}
 C {iopin.sym} -500 -120 0 1 {name=p10 lab=outq}
+T {Code edges} -400 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 700 0 0 {name=RT[3:0] L=31 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -380 670 0 1 {name=ledge1 lab=tune3,tune2,tune1,tune0}
+C {lab_pin.sym} -380 730 0 1 {name=ledge2 lab=tune_slow3,tune_slow2,tune_slow1,tune_slow0}
+C {lab_pin.sym} -400 700 0 0 {name=ledge3 lab=vss}
+T {about 29 kohm into the code gates: the kit buffers' fast edges
+would couple through the gates and carry the code nets 0.1 V past the rails} -340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 820 0 0 {name=CS0 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 790 0 1 {name=ledge4 lab=steer0}
+C {lab_pin.sym} -380 850 0 1 {name=ledge5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 920 0 0 {name=CS1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 890 0 1 {name=ledge6 lab=steer1}
+C {lab_pin.sym} -380 950 0 1 {name=ledge7 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1020 0 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 990 0 1 {name=ledge8 lab=steer2}
+C {lab_pin.sym} -380 1050 0 1 {name=ledge9 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1120 0 0 {name=CS3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 1090 0 1 {name=ledge10 lab=steer3}
+C {lab_pin.sym} -380 1150 0 1 {name=ledge11 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1220 0 0 {name=CD0 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 1190 0 1 {name=ledge12 lab=dump0}
+C {lab_pin.sym} -380 1250 0 1 {name=ledge13 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1320 0 0 {name=CD1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 1290 0 1 {name=ledge14 lab=dump1}
+C {lab_pin.sym} -380 1350 0 1 {name=ledge15 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1420 0 0 {name=CD2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 1390 0 1 {name=ledge16 lab=dump2}
+C {lab_pin.sym} -380 1450 0 1 {name=ledge17 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 1520 0 0 {name=CD3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -380 1490 0 1 {name=ledge18 lab=dump3}
+C {lab_pin.sym} -380 1550 0 1 {name=ledge19 lab=vss}
+T {decoupling of the switch gate nets, sized with the number of switches:
+the output switches' gate capacitance kicks the lightly driven nets
+past the rails when the outputs move} -340 800 0 0 0.2 0.2 {}
+T {Wire estimates, 0.085 fF/um for a 0.14 um metal1 track over field
+(kit: 25.78 aF/um2 area, 40.57 aF/um each edge)} 0 820 0 0 0.2 0.2 {}
+C {capa.sym} 20 880 0 0 {name=CWNG m=1 value=17f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 850 0 1 {name=ledge20 lab=ngate}
+C {lab_pin.sym} 20 910 0 1 {name=ledge21 lab=vss}
+T {gate line across the 38 units, about 200 um} 60 860 0 0 0.2 0.2 {}
+C {capa.sym} 20 980 0 0 {name=CWOI m=1 value=13f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 950 0 1 {name=ledge22 lab=outi}
+C {lab_pin.sym} 20 1010 0 1 {name=ledge23 lab=vss}
+T {outi bus across 19 output switches, about 150 um} 60 960 0 0 0.2 0.2 {}
+C {capa.sym} 20 1080 0 0 {name=CWOQ m=1 value=13f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 1050 0 1 {name=ledge24 lab=outq}
+C {lab_pin.sym} 20 1110 0 1 {name=ledge25 lab=vss}
+T {outq bus, as outi} 60 1060 0 0 0.2 0.2 {}
+C {capa.sym} 20 1180 0 0 {name=CWS3 m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 1150 0 1 {name=ledge26 lab=steer3}
+C {lab_pin.sym} 20 1210 0 1 {name=ledge27 lab=vss}
+T {steer3 to 16 switches, about 100 um} 60 1160 0 0 0.2 0.2 {}
+C {capa.sym} 20 1280 0 0 {name=CWD3 m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 1250 0 1 {name=ledge28 lab=dump3}
+C {lab_pin.sym} 20 1310 0 1 {name=ledge29 lab=vss}
+T {dump3 to 16 switches, about 100 um} 60 1260 0 0 0.2 0.2 {}
+C {capa.sym} 20 1380 0 0 {name=CWCE m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 20 1350 0 1 {name=ledge30 lab=core_en}
+C {lab_pin.sym} 20 1410 0 1 {name=ledge31 lab=vss}
+T {core_en to the floor switches and gates, about 100 um} 60 1360 0 0 0.2 0.2 {}

@@ -4,6 +4,8 @@
 
 The bias distribution (cell bias_dist) takes the 50 uA reference that the chip's bias generator sinks from the ibias pin and mirrors it four times into MN, the diode-connected master unit (nfet_01v8, W = 16 um, L = 0.5 um, over a res_high_po_2p85 of L = 6.66 um) that sets the gate line ngate for every tail, DAC and buffer unit. The cell is a schematic and is not drawn.
 
+The master's node nm reaches the gate line ngate through the filter resistor RF, a res_high_po_0p35 of L = 540 um (about 500 kohm). With the line's own load of about 2.7 pF in the macro (the gates of 12 tail units, 38 DAC units and 8 buffer sinks, and the routing estimate) the filter's corner lies near 120 kHz. It removes most of the noise that the reference sink, the mirrors and the master put on the line, which is common to the core and tuning currents and does not cancel in the frequency. Above the corner the line's noise is mostly RF's own thermal noise, sqrt(4kT/R) across the line's capacitance.
+
 The reference flows from vdd through the input mirror device MP1 and its cascode MP1C into pg, and from pg through the input switch MSW to the pin. pg is the gate of MP1 and of the four leg devices MP2[3:0], so the pin sits one source-gate drop of MP1, less the small drop of MSW, under vdd. The leg cascodes MP2C[3:0] drain into MN. Every mirror and cascode device is a standard pfet_01v8, as the specification asks.
 
 MP1 and MP2 are 40/0.5 um. At 50 uA they run close to weak inversion, where the source-gate drop at ss_cold is 1.22 V against 1.29 V for the 16/0.5 um device of the first design. A wider device would lower the drop further, by about 40 mV for each doubling of the width, but it loads pg with more gate. In power-down pg sits at vdd, and after enable the reference sink alone discharges it, so a wider MP1 starts the legs later. With 96/0.5 um mirrors the oscillator in the band bench did not settle before its measurement window at tt, ss_cold and ss_hot (doc/failures.md, entry 23). With 40/0.5 um, ngate settles to 1 % within 26 ns of enable at ss_cold and within 15 ns at the other corners, against 15 to 22 ns for the lvt design. Each mirror device has 20 um2 of gate, against 8 um2 in the first design and 32 um2 in the lvt design. The mismatch between the legs was not simulated.
@@ -16,6 +18,19 @@ In power-down (bias_en low, bias_off high) MUG pulls pg to vdd, MDC pulls pc and
 
 The first design (commit 18b50a4) had pfet_01v8 mirrors of 16/0.5 um and a resistor RC of about 6 kohm between pg and pc, which carried the reference and set the cascode bias. The pin then sat an RC drop of 0.3 V under pg and held 74 mV at ss_cold on the transistor sink. The second design (commit 6a33b0a) introduced the present topology with pfet_01v8_lvt mirrors and cascodes (32/1 and 64/0.5 um), an lvt MPB and an nfet_01v8_lvt switch. It held the pin at 715 mV at ss_cold, but it departed from the standard pfet_01v8 mirrors of the specification, and the present sizes replace it.
 
+### 1.1 Filter bypass
+
+RF is bypassed from power-down until shortly after acquisition, so that the line settles through the master alone, as it did without the filter. Two switches in parallel carry the bypass.
+
+| Switch | Devices | Closed while |
+|---|---|---|
+| MBC, MBN | pfet_01v8_lvt 20/0.35 and nfet_01v8 20/0.15, a transmission gate | core_en is low |
+| MBA | pfet_01v8_lvt 20/0.35 | acquire is high, and for about 50 ns after it falls |
+
+The bypass pfets are lvt devices, because with vdd at 1.62 V and -40 C a standard pfet and nfet are both nearly off with their channel near 1.1 V, where the line sits. MBN carries the line up from vss, where the pfets are off. MBC and MBN switch with core_en. MBA's gate, hold, is pulled to vss by MHN as soon as acquire rises, and charges from vdd through MHP and RH (res_high_po_0p35, 200 kohm) into CH (cap_mim_m3_1, 20 x 20 um, about 0.8 pF) after acquire falls. MBA therefore opens gradually, about 40 to 50 ns after acquisition ends. The delay lets the line recover from the kick of the code change, which moves the drains of the steered DAC units by up to 1 V at the end of acquisition, and the slow ramp sends most of MBA's channel charge to the master side. The sequencer raises ready 50 ns after acquisition ends.
+
+In power-down MDN pulls ngate and MDM pulls nm to vss, and the bypass is closed. The filter draws no current.
+
 ## 2. Ports
 
 The subcircuit pins are listed below in netlist order.
@@ -25,6 +40,8 @@ The subcircuit pins are listed below in netlist order.
 | ibias | input | 50 uA reference, sunk by the chip's bias generator |
 | bias_en | input | high enables the bias |
 | bias_off | input | complement of bias_en |
+| core_en | input | high when the core runs, opens the first bypass |
+| acquire | input | high during acquisition, holds the second bypass |
 | ngate | output | shared gate line of the tails, DAC units and buffer sinks |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -86,7 +103,57 @@ In power-down both copies hold the pin within 16 mV of vss. The final cell draws
 
 At the five crossings the final design holds the pin at 398 mV or more (ss_cold_rclow) on the transistor sink, and every pfet of the mirrors and cascodes keeps at least 128 mV of margin (MP2 at ss_cold_rclow). ngate settles to 1 % within 27 ns and pc within 59 ns, and 15 ns after enable ngate has reached at least 92.4 % of its final value. The lvt and first designs were not run at the crossings.
 
-## 5. Macro figures
+## 5. Gate-line filter
+
+The figures of this section come from the schematic (bias_dist, tune_dac, sf_buffer) with the drawn tail mirror simulated from its schematic netlist, at commit 6099623.
+
+The relative current noise at 1 MHz was taken from benches/blocks/model_dac.sp, run alone on the four corners' headers of the model bench and the netlists of `make cells`. Each code there has a bias chain of its own, with the macro's load on its gate line. The common noise is sqrt((S_tune + S_core - S_r) / 2) from the printed densities. Before the filter (commit 75c6973, the bench with one line for all four codes) the common noise was 2.40e-7 per root hertz at tt, 85 % of it from the fixture's reference sink and its diode, 7 % from MP1, 5 % from MN and 2 % from the legs (device contributions of ngspice's .noise at tt). The figures with the filter are given below.
+
+| Corner | Common noise, code 0 / 15 (1/rtHz) | Before the filter, code 15 (1/rtHz) | r noise, code 0 / 15 (1/rtHz) | Icore (mA) | Itune, code 0 / 15 (mA) |
+|---|---|---|---|---|---|
+| tt | 5.58e-8 / 5.46e-8 | 2.40e-7 | 3.51e-8 / 2.49e-8 | 1.183 | 0.794 / 4.111 |
+| ss_cold | 5.19e-8 / 4.95e-8 | 2.43e-7 | 3.22e-8 / 2.25e-8 | 1.121 | 0.754 / 3.890 |
+| ss_hot | 4.55e-8 / 4.03e-8 | not run | 3.02e-8 / 2.05e-8 | 1.146 | 0.776 / 3.953 |
+| ff_hot | 6.00e-8 / 5.88e-8 | 2.37e-7 | 3.75e-8 / 2.67e-8 | 1.228 | 0.823 / 4.268 |
+
+The figures before the filter at ss_cold and ff_hot come from the same bench at commit 75c6973. The filter lowers the common noise by 12 to 13 dB. The noise of r and every current are unchanged to four digits, since the filter carries no current.
+
+The settling was checked in scratch runs of benches/static_short.sp at code 0, extended to 120 ns and saving ngate and nm, on the circuit above without the wire estimates. In these static benches core_en rises 15 ns after bias_en and acquire falls at 40 ns. ngate settles within 46 to 50 ns at ss_cold and ff_hot, against about 55 ns without the filter, because the code change at 40 ns kicks the line by about 10 mV and the bypass then still holds it to the master. After MBA has opened, ngate stays 0.9 mV above its value without the filter at ss_cold (1.0936 against 1.0927 V at 120 ns) and 1.1 mV above it at ff_hot (1.0045 against 1.0034 V). That kick is about 0.1 % of the line voltage and about 0.4 % of the currents, and it decays with the filter's time constant of about 1.3 us.
+
+The macro rows below were run on commit efe2620, which has the filter without the wire estimates and the DAC's edge changes:
+
+    signoff sim signoff/enkwad.toml band --corner ss_cold
+    signoff sim signoff/enkwad.toml wake --corner ss_cold
+    signoff sim signoff/enkwad.toml pdown --corner ff_hot
+
+| Figure | Limit | Without the filter (Section 6) | With the filter |
+|---|---|---|---|
+| Code 0 frequency, ss_cold (GHz) | at most 2.38 | 2.262 | 2.2623 |
+| Code 15 frequency, ss_cold (GHz) | at least 2.50 | 2.565 | 2.5651 |
+| Buffer amplitude, ss_cold (mV) | at least 400 | 578.1 | 578.8 |
+| Wake time, ss_cold (ns) | at most 200 | 174.06 | 174.06 |
+| Frequency error at ready, ss_cold (%) | at most 1 | 0.0001 | 0.0009 |
+| Amplitude error at ready, ss_cold (%) | at most 10 | 0.001 | 0.025 |
+| Power-down current, ff_hot (uA) | at most 5 | 0.472 | 0.472 |
+
+The wake bench reads its final figures 40 ns after ready, well inside the filter's time constant, so these figures hold only because the kick is small.
+
+The model bench was run at ff_hot on commit 6099623, on a scratch copy whose benches/model.py lists the two common-noise keys in its first parameter set (at commit 6099623 that script stops with "block benches, noise lacks common_relative_rthz, common_slope_hz" before the model runs). The drawn gm pairs, tuning pairs and tail mirror are extracted.
+
+    signoff sim signoff/enkwad.toml model --corner ff_hot
+
+Its phase-noise terms at 1 MHz are listed below.
+
+| Code | Common noise (1/rtHz) | d f / d ln I (MHz) | Common term (dBc/Hz) | r term (dBc/Hz) | Tank term (dBc/Hz) | Sum (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| 0 | 5.93e-8 | -0.133 | -165.09 | -112.66 | -116.43 | -111.14 |
+| 5 | 5.91e-8 | 16.28 | -123.34 | -106.55 | -111.81 | -105.35 |
+| 10 | 5.88e-8 | 29.89 | -118.12 | -104.14 | -108.44 | -102.64 |
+| 15 | 5.82e-8 | 30.68 | -117.97 | -102.94 | -106.14 | -101.15 |
+
+The common term meets its -109.5 dBc/Hz budget with at least 8 dB to spare. Before the filter it was about -105.5 dBc/Hz at code 15 (design review R13). The r term at code 15 is still 1.1 dB over its -104 dBc/Hz budget, since the tail and DAC units are unchanged, and the sum is 0.05 dB over -101.2 dBc/Hz. The model_frequency row gave 0.318 %.
+
+## 6. Macro figures
 
 The macro was checked with the commands below on the lvt design (commit 6a33b0a) and on the final design (commit e0e3ce7). The band bench ran at -j 1 on the four corners, two ngspice runs at a time. The gm pairs, tuning pairs and tail mirrors are extracted (capacitance only) and bias_dist, tune_dac, sf_buffer and tank_cap are schematics. The first design's figures are those of CI at commit 01c3448, whose cells are those of commit 18b50a4.
 

@@ -8,7 +8,12 @@ Every unit has its own switch pair. The output switch (W = 10 um, L = 0.15 um) c
 
 The complement of each code bit is made inside the cell. Two kit NOR gates per bit merge core_en into the switch gates, so steerK is tuneK and core_en, and dumpK is the complement of tuneK and core_en. With core_en low both switches of every unit are open and the DAC draws only leakage. A series enable switch in the output, as in the tail mirrors, was tried first and rejected because the tuning pair leaves its tail only about 0.46 V at code 15 at 1.62 V and -40 C, and the unit needs about 0.47 V of that.
 
-## 2. Ports
+### 1.1 Code edges and wire loads
+
+Each code pin reaches the gates through RT, a res_high_po_0p35 of L = 31 um (about 29 kohm), and each steer and dump net carries a cap_mim_m3_1 to vss: 7 x 7 um on steer0, steer1 and every dump net, 10 x 10 um on steer2 and 14 x 14 um on steer3, about in proportion to the output switches that each drives. Without them, the kit buffers' fast edges and the output switches' gate capacitance carried the lightly driven gate nets up to 0.14 V past the rails at 1.98 V (design review R22). The code is static once acquisition has ended, so the slower edges cost nothing.
+
+The cell also holds wire estimates for its longest nets, based on 0.085 fF per um of a 0.14 um metal1 track over field (the kit's 25.78 aF/um2 of area and 40.57 aF/um on each edge). They are 17 fF on ngate across the 38 units (about 200 um), 13 fF on each of outi and outq (about 150 um), and 8.5 fF on each of steer3, dump3 and core_en (about 100 um).
+
 
 The subcircuit pins are listed below in netlist order.
 
@@ -86,6 +91,23 @@ The summary figures printed by the same runs are given below.
 | ibias pin | ibias_v | 0.300 V | 0.023 V |
 
 The outputs run about 2 % under nominal at the top code at tt, because the units sit at a lower drain voltage than the diode unit of bias_dist. The steps shrink slightly with the code for the same reason. The supply current varies by 0.6 % at tt and 1.0 % at the slow corner. At the slow corner the top codes leave the units 10 mV under their knee, so the output at code 15 there is 1.7 % under its typical value.
+
+### 5.1 Code edges
+
+The code edges were checked in a scratch deck outside the repository: bias_dist on an ideal 50 uA sink, tune_dac with a tune_pair on each output, core_en and the four code pins driven through sky130_fd_sc_hd__buf_2 cells with 100 ps source edges, counting through every code at ff, 1.98 V, -40 C, from the schematic netlists of `make cells`. The highest and lowest voltages of the gate nets are listed below.
+
+| Net | Before (V) | Commit 6099623 (V) |
+|---|---|---|
+| dump0, highest | 2.122 | 2.000 |
+| steer0, highest / lowest | 2.098 / -0.098 | 2.003 / -0.009 |
+| steer3, highest / lowest | 2.061 / -0.062 | 2.030 / -0.030 |
+| tuneb0 to tuneb3, highest | 2.059 | 1.998 |
+
+steer3 still rises 50 mV over the supply. The make device-voltages run was not repeated.
+
+### 5.2 Noise
+
+The relative noise of r at 1 MHz, from benches/blocks/model_dac.sp at commit 6099623 (schematic DAC, the tail mirror's schematic netlist), is 2.49e-8 per root hertz at code 15 and 3.51e-8 at code 0 at tt, 2.25e-8 and 3.22e-8 at ss_cold, 2.05e-8 and 3.02e-8 at ss_hot, and 2.67e-8 and 3.75e-8 at ff_hot. At code 15 and tt, 73 % of it comes from the six tail units of the core, 20 % from the 19 DAC units and most of the rest from the degeneration resistors. 94 % of each unit device's noise is flicker noise. The DAC currents at codes 0 and 15 are 0.794 and 4.111 mA at tt and 0.754 and 3.890 mA at ss_cold, as before the gate-line filter and the edge changes.
 
 ## 6. Mismatch
 

@@ -95,3 +95,15 @@ With standard pfet_01v8 mirrors of 96/0.5 um and a 24/1 um MPB on a 26 uA pc leg
 ## 24. Band attempt 4, a smaller running lag on the drawn cell
 
 Code 0 at ff_hot is 2.399 GHz, over its 2.38 GHz limit, while code 15 at ss_hot has only 0.4 % to spare, so the band must widen at the slow corners' top before tank capacitance can move it down. Each gate resistor of tune_pair became two 1.4 um strips in parallel (152 to 76 ohm), with 12 x 12 um lag capacitors that keep the acquisition lag at 12.4 degrees (tt, extracted). On a scratch copy of the extracted netlist code 15 at ss_hot rose from 2.510 to 2.533 GHz, but the secondaries' common-mode oscillation of entry 14 returned at code 15, 16.8 dB below the carrier at ss_cold_rclow, since the running lag had been damping it. A 128 ohm tap damped it again. With tank_cap at 11.15 um, the drawn cell at commit 5929ff7 met both band rows at the four corners (2.373 GHz at ff_hot, 2.506 GHz at ss_hot, band bench), and the tone, forced-mode and step rows. The model bench then put the phase noise at ff_hot, code 15, at -99.3 dBc/Hz, over the -100 dBc/Hz limit, because with less lag the top codes follow the noise of r more steeply and the amplitude falls. With the tap back at 50 ohm it was still -99.97 dBc/Hz. The change was reverted, and code0_frequency stays open (doc/tuning_pair.md, Section 5.6).
+
+## 25. Gate-line filter bypass off near 1.1 V at ss_cold
+
+The first gate-line filter in bias_dist had a 500 kohm res_high_po_0p35 between the master and the line, bypassed by standard pfet_01v8 switches of 4/0.15 um. In scratch runs of benches/static_short.sp at code 0, extended to 120 ns (uncommitted sizes, schematic bias_dist and DAC), the line stopped at 0.41 V at ss_cold, since a pfet whose channel sits near vss does not conduct. Transmission gates of 4/0.15 um then left the line at 0.83 V, and of 20/0.15 um at 0.95 V against 1.093 V, because with vdd at 1.62 V and -40 C both devices are nearly off with their channel near 1.1 V. The bypass pfets are now pfet_01v8_lvt of 20/0.35 um, and an nfet_01v8 of 20/0.15 um carries the line up from vss while core_en is low. With a fast-opening acquire bypass, the code change at the end of acquisition kicked the line by 10 mV just before it opened, and the line stayed 4 mV high at ff_hot (1.0075 against 1.0034 V at 120 ns), about 1.6 % of the currents. The acquire bypass now opens through an RC of 200 kohm and 0.8 pF, about 40 to 50 ns after acquisition, and the residue is 1.1 mV at ff_hot and 0.9 mV at ss_cold (doc/bias_dist.md, Section 5). A smaller 8/0.35 um acquire bypass left the line 0.8 % low at 55 ns at ss_cold, because in the static benches that switch still carries the line's settling from 15 ns on.
+
+## 26. Larger tail and DAC units load the gate line
+
+Scaling every unit on the gate line from 16/0.5 and 18/0.5 um to 32/1 and 36/1 um (master, tails, DAC and buffer sinks, same resistors, uncommitted sizes on the schematic netlists) lowered the relative noise of r at code 15 and tt from 2.49e-8 to 1.58e-8 per root hertz (model_dac.sp), 4 dB, short of the 6 dB that the r term needs, and moved the currents by at most 1.4 % (ss_cold). The four-fold gate area also raised the line's capacitance from about 2.7 to about 10 pF, and in static_short.sp at ss_cold, code 15, the line reached only 88 % of its final value 58 ns after bias_en, against 40 ns to settle before. The master's 200 uA must slew the line, and its transconductance sets a time constant of about 17 ns on 10 pF. The units were not changed. A faster master, with more current or more master units and legs, is needed before the units can grow, and the tail mirror's layout must be redrawn with them.
+
+## 27. DAC code nets past the rails
+
+At ff, 1.98 V, -40 C the code and enable edges from the kit buffers carried dump0 to 2.122 V and steer0 from -0.098 to 2.098 V (scratch deck of tune_dac on bias_dist with a tune_pair on each output, schematic, commit efe2620), because the gate nets are driven by two small series devices and loaded by the output switches' gate capacitance (design review R22). A 10 kohm resistor in core_en made it worse, carrying the slowed core_en net to 2.237 V through the floor switches' gates, and was dropped. A 29 kohm resistor in each code pin and MIM decoupling of 7 x 7 to 14 x 14 um on the steer and dump nets bring every gate net within 0.03 V of the rails except steer3, which reaches 2.030 V (doc/dac.md, Section 5.1).

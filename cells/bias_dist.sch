@@ -151,7 +151,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 720 -300 0 0 {name=RF L=540 model=res_high
 C {lab_pin.sym} 720 -330 0 1 {name=l57 lab=nm}
 C {lab_pin.sym} 720 -270 0 1 {name=l58 lab=ngate}
 C {lab_pin.sym} 700 -300 0 0 {name=l59 lab=vss}
-T {540/0.35, about 500 kohm: with the line's own gate\ncapacitance of about 2.7 pF the corner is near 120 kHz} 760 -320 0 0 0.2 0.2 {}
+T {540/0.35, about 500 kohm: with the line's own gate
+capacitance of about 2.7 pF the corner is near 120 kHz} 760 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=MBC W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,7 +161,8 @@ C {lab_pin.sym} 720 -190 0 1 {name=l60 lab=nm}
 C {lab_pin.sym} 680 -160 0 0 {name=l61 lab=core_en}
 C {lab_pin.sym} 720 -130 0 1 {name=l62 lab=ngate}
 C {lab_pin.sym} 720 -160 0 1 {name=l63 lab=vdd}
-T {bypass while core_en is low. lvt, because a standard pfet\nand nfet both turn off near 1.1 V at ss_cold} 740 -180 0 0 0.2 0.2 {}
+T {bypass while core_en is low. lvt, because a standard pfet
+and nfet both turn off near 1.1 V at ss_cold} 740 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MBN W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +189,7 @@ C {lab_pin.sym} 720 150 0 1 {name=l72 lab=core_off}
 C {lab_pin.sym} 680 180 0 0 {name=l73 lab=core_en}
 C {lab_pin.sym} 720 210 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 720 180 0 1 {name=l75 lab=vss}
-T {} 740 160 0 0 0.2 0.2 {}
+T {0.5/0.15: drives only the 20 um gate of MBN} 740 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -160 0 0 {name=MBA W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,7 +198,8 @@ C {lab_pin.sym} 1020 -190 0 1 {name=l76 lab=nm}
 C {lab_pin.sym} 980 -160 0 0 {name=l77 lab=hold}
 C {lab_pin.sym} 1020 -130 0 1 {name=l78 lab=ngate}
 C {lab_pin.sym} 1020 -160 0 1 {name=l79 lab=vdd}
-T {bypass while acquire is high and for about 50 ns after,\nso the line first recovers from the code change} 1040 -180 0 0 0.2 0.2 {}
+T {bypass while acquire is high and for about 50 ns after,
+so the line first recovers from the code change} 1040 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MHN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -214,16 +217,17 @@ C {lab_pin.sym} 1020 50 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 980 80 0 0 {name=l85 lab=acquire}
 C {lab_pin.sym} 1020 110 0 1 {name=l86 lab=hr}
 C {lab_pin.sym} 1020 80 0 1 {name=l87 lab=vdd}
-T {} 1040 60 0 0 0.2 0.2 {}
+T {1/0.15: RH, not the device, sets the ramp} 1040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 200 0 0 {name=RH L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 170 0 1 {name=l88 lab=hr}
 C {lab_pin.sym} 1000 230 0 1 {name=l89 lab=hold}
 C {lab_pin.sym} 980 200 0 0 {name=l90 lab=vss}
-T {200 kohm into CH: the slow ramp opens MBA gradually, so its\nchannel charge leaves through the master side} 1040 180 0 0 0.2 0.2 {}
+T {200 kohm into CH: the slow ramp opens MBA gradually, so its
+channel charge leaves through the master side} 1040 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=CH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 290 0 1 {name=l91 lab=hold}
 C {lab_pin.sym} 1000 350 0 1 {name=l92 lab=vss}
-T {about 0.8 pF} 1040 300 0 0 0.2 0.2 {}
+T {20 x 20 um, about 0.8 pF} 1040 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=MDM W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,8 +236,9 @@ C {lab_pin.sym} 420 110 0 1 {name=l93 lab=nm}
 C {lab_pin.sym} 380 140 0 0 {name=l94 lab=bias_off}
 C {lab_pin.sym} 420 170 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 420 140 0 1 {name=l96 lab=vss}
-T {master pull-down} 440 120 0 0 0.2 0.2 {}
-T {Wire estimates, 0.085 fF/um for a 0.14 um metal1 track over field\n(kit: 25.78 aF/um2 area, 40.57 aF/um each edge)} 400 300 0 0 0.2 0.2 {}
+T {master pull-down, 2/0.15 as MDN} 440 120 0 0 0.2 0.2 {}
+T {Wire estimates, 0.085 fF/um for a 0.14 um metal1 track over field
+(kit: 25.78 aF/um2 area, 40.57 aF/um each edge)} 400 300 0 0 0.2 0.2 {}
 C {capa.sym} 420 380 0 0 {name=CWPG m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 420 350 0 1 {name=l97 lab=pg}
 C {lab_pin.sym} 420 410 0 1 {name=l98 lab=vss}

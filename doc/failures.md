@@ -106,4 +106,4 @@ Scaling every unit on the gate line from 16/0.5 and 18/0.5 um to 32/1 and 36/1 u
 
 ## 27. DAC code nets past the rails
 
-At ff, 1.98 V, -40 C the code and enable edges from the kit buffers carried dump0 to 2.122 V and steer0 from -0.098 to 2.098 V (scratch deck of tune_dac on bias_dist with a tune_pair on each output, schematic, commit efe2620), because the gate nets are driven by two small series devices and loaded by the output switches' gate capacitance (design review R22). A 10 kohm resistor in core_en made it worse, carrying the slowed core_en net to 2.237 V through the floor switches' gates, and was dropped. A 29 kohm resistor in each code pin and MIM decoupling of 7 x 7 to 14 x 14 um on the steer and dump nets bring every gate net within 0.03 V of the rails except steer3, which reaches 2.030 V (doc/dac.md, Section 5.1).
+At ff, 1.98 V, -40 C the code and enable edges from the kit buffers carried dump0 to 2.122 V and steer0 from -0.098 to 2.098 V (scratch deck of tune_dac on bias_dist with a tune_pair on each output, schematic, commit efe2620), because the gate nets are driven by two small series devices and loaded by the output switches' gate capacitance (design review R22). A 10 kohm resistor in core_en made it worse, carrying the slowed core_en net to 2.237 V through the floor switches' gates, and was dropped. A 29 kohm resistor in each code pin and MIM decoupling of 7 x 7 to 14 x 14 um on the steer and dump nets bring every gate net within 0.02 V of the rails except steer3, which reaches 2.030 V (doc/dac.md, Section 5.1).

@@ -136,6 +136,8 @@ The macro rows below were run on commit efe2620, which has the filter without th
 | Amplitude error at ready, ss_cold (%) | at most 10 | 0.001 | 0.025 |
 | Power-down current, ff_hot (uA) | at most 5 | 0.472 | 0.472 |
 
+The band bench at ss_cold, rerun on commit 6099623 with the wire estimates and the DAC's edge changes, gave 2.2638 GHz at code 0, 2.5663 GHz at code 15 and 576.8 mV at the buffers, and the wake bench there gave 174.06 ns, a frequency error of 0.0007 % and an amplitude error of 0.024 % at ready.
+
 The wake bench reads its final figures 40 ns after ready, well inside the filter's time constant, so these figures hold only because the kick is small.
 
 The model bench was run at ff_hot on commit 6099623, on a scratch copy whose benches/model.py lists the two common-noise keys in its first parameter set (at commit 6099623 that script stops with "block benches, noise lacks common_relative_rthz, common_slope_hz" before the model runs). The drawn gm pairs, tuning pairs and tail mirror are extracted.

@@ -126,3 +126,93 @@ The first landing was run on a clean clone and at every corner on the schematic.
      - The acquisition shunts of tune_pair sit on tank nodes above vdd (R10).
      - The switched part of the lag is on the lower plates of the lag capacitors, within the supply. The peak device voltages are reported at ff_hot, ff_cold and ss_cold (doc/device_voltages.md).
      - make device-voltages (signoff/volts/enkwad_volts.toml).
+
+3. Review of the drawn core and of the 12 nH change
+===================================================
+
+The drawn core of the third release was read and run as a design review, and the change to a 12 nH transformer was read by one more reviewer with nothing simulated. Each finding is listed below with the fix carried by the design and the run that covers it. The sequencer's hazards and the datasheet (R19 to R21 and R23) are not yet answered, and are marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The phase noise left out the current noise common to Icore and Itune, which cancels in r but not in the frequency. Counted, ff_hot, code 15 gave -99.91 dBc/Hz on the 10 nH core, over the -100 limit.
+     - Serious
+     - The model adds the common term, with df / d ln I measured on the macro by a second static run at 5 % more reference at each code and corner, and prints the tank, r and common terms and their sum per code. The gate line is filtered to make the common term fit its budget.
+     - phase_noise at the four corners in CI (model bench).
+   * - R14
+     - The noise factor counted the tank's own noise, which equation 12 counts again as its 1.
+     - Minor
+     - F is the gm pair's noise alone. The rest of the noise across the tank is printed beside it (noise_rest_codeN).
+     - phase_noise; tests/test_model.py.
+   * - R15
+     - The model's mismatch term was never used.
+     - Serious
+     - The tanks' fractional mismatch comes from 30 mismatch samples of the tail mirror, the DAC outputs and the tank capacitors (benches/blocks/model_match.sp), and the model prints the mean and three sigma of equation 11 at codes 0 and 15, tt, beside the quad bench (doc/model.md).
+     - The model bench at tt in CI (quad_model_*), against quadrature_error.
+   * - R16
+     - bias_dist, tune_dac, sf_buffer and tank_cap carried no wire loads, and the MIM's bottom plate was left out.
+     - Serious
+     - Per-net wire estimates with their basis in the four schematics, and tank_cap as two anti-parallel halves with each bottom plate and strap on its own node.
+     - code0_frequency and code15_frequency at the four corners.
+   * - R17
+     - The mixer-gate load's channels were held at 0.9 V, above the buffer's output level, so the switches never conducted.
+     - Serious
+     - The channels follow a low-passed copy of the output level less the Vgs of a diode-connected nfet_01v8, so the switches conduct for about half of each period.
+     - buffer_amplitude at the four corners.
+   * - R18
+     - Seven of the eight tap islands of tune_pair reached vss only through the substrate.
+     - Serious
+     - Every tap is strapped in metal. gm_pair and tail_mirror were read the same way and need no change. The tail of tune_pair was over the metal2 DC figure and was widened (doc/failures.md, entry 26).
+     - tests/test_tap_straps.py on every drawn leaf, with a planted unstrapped tune_pair; make density (doc/layout.md).
+   * - R19
+     - The sequencer's latch hold term is never exercised in CI.
+     - Serious
+     - Open.
+     - make seq-glitch, outside CI.
+   * - R20
+     - The reset test counts the unknown outputs of a case that it does not judge.
+     - Serious
+     - Open.
+     - sequencer_reset.
+   * - R21
+     - The analog benches simulate a sequencer that was never routed.
+     - Moderate
+     - Open.
+     - pdown, make seq-glitch.
+   * - R22
+     - The DAC's code inverters overshoot the 1.98 V supply on their edges.
+     - Moderate
+     - See Section 3.1.
+     - make device-voltages (doc/device_voltages.md).
+   * - R23
+     - The datasheet lacks what an integrator reads first.
+     - Moderate
+     - Open.
+     - doc/datasheet.md.
+   * - R24
+     - The band's scratch runs kept the 10 nH winding capacitances.
+     - Serious
+     - scripts/xfmr_model.py chooses the 12 nH winding of least plate capacitance (six turns of a 12 um track, 335 um outer diameter) and recomputes every capacitance. tank_cap was sized after the band was rerun on it (doc/transformer.md, doc/failures.md entries 27 to 29).
+     - make xfmr-check; code0_frequency and code15_frequency at the four corners.
+   * - R25
+     - The phase-noise term budgets did not add up to the stated total.
+     - Serious
+     - Tank -106, r -104 and common -109.5 dBc/Hz, adding to -101.2, each printed per code by the model bench.
+     - phase_noise (the sum).
+   * - R26
+     - The stray coupling grows with the coil.
+     - Minor
+     - k' is computed from coil size and spacing, and the coils are placed 442 um apart, centre to centre, for k' = 0.00199.
+     - make xfmr-check, the model bench's k' from model_tank.sp.
+   * - R27
+     - A gate-line filter settles long after ready.
+     - Minor
+     - See Section 3.1.
+     - The wake rows.

@@ -140,7 +140,7 @@ The band bench at ss_cold, rerun on commit 6099623 with the wire estimates and t
 
 The wake bench reads its final figures 40 ns after ready, well inside the filter's time constant, so these figures hold only because the kick is small.
 
-The model bench was run at ff_hot on commit 6099623, on a scratch copy whose benches/model.py lists the two common-noise keys in its first parameter set (at commit 6099623 that script stops with "block benches, noise lacks common_relative_rthz, common_slope_hz" before the model runs). The drawn gm pairs, tuning pairs and tail mirror are extracted.
+The model bench was run at ff_hot on commit 6099623, which still has the 10 nH transformer, on a copy whose benches/model.py starts its noise table with every key, as commit 88ed078 does. The drawn gm pairs, tuning pairs and tail mirror are extracted. The figures on the 12 nH tank are in doc/model.md.
 
     signoff sim signoff/enkwad.toml model --corner ff_hot
 

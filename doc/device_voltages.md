@@ -33,3 +33,21 @@ After bias_dist's input was rebuilt (doc/bias_dist.md), `make device-voltages` w
 | Largest junction forward bias (V) | 0.135 | 0.169 | 0.195 |
 | Devices over 1.95 V | 127 | 127 | 0 |
 
+
+## 4. Rerun on the 12 nH tank and the filtered gate line
+
+`make device-voltages` was run again on the circuits of commit 7e6a0db, with the 12 nH transformer, the filtered gate line and the slowed code edges of tune_dac, the gm pairs, tuning pairs and tail mirrors extracted and the other leaves as schematics. The peak over the devices of each group is listed below.
+
+| Instance | ff_hot, 1.98 V, 85 C (V) | ff_cold, 1.98 V, -40 C (V) | ss_cold, 1.62 V, -40 C (V) |
+|---|---|---|---|
+| xgm_i, xgm_q | 1.473 | 1.478 | 1.429 |
+| xtune_i, xtune_q | 1.754 | 1.672 | 1.652 |
+| xbuf_i, xbuf_q | 1.797 | 1.665 | 1.448 |
+| xtail | 1.742 | 1.681 | 1.247 |
+| xdac | 2.014 | 2.032 | 1.678 |
+| xbias | 2.023 | 2.030 | 1.693 |
+| kit buffers of the digital inputs | 2.034 | 2.039 | 1.850 |
+| Largest junction forward bias | 0.120 | 0.155 | 0.230 |
+| Devices over 1.95 V | 134 | 134 | 0 |
+
+The tank-side devices stay at least 0.15 V under the kit's 1.95 V although the 12 nH tank swings about 18 % more. The slowed code edges bring the DAC's code inverters from 2.08 V to at most 2.01 V, 0.03 V over the supply. The peaks of 2.014 and 2.032 V in xdac are the dump switches, whose sources dip about 0.05 V under vss when a unit is steered. The kit buffers that drive the switches overshoot the 1.98 V supply by up to 0.06 V on their edges. Every one of the 134 devices spans the whole supply, so at 1.98 V it is over 1.95 V before any overshoot, and the row stays open as device_voltages. No junction is forward-biased by more than 0.23 V, under the row's 0.3 V. At ss_cold the code buffers reach 1.85 V across their devices, 0.23 V beyond the 1.62 V supply, on the edges into the DAC's new series resistors and decoupling capacitors. That is under the rating, and its cause was not examined further.

@@ -127,3 +127,7 @@ Scaling every unit on the gate line from 16/0.5 and 18/0.5 um to 32/1 and 36/1 u
 ## 32. DAC code nets past the rails
 
 At ff, 1.98 V, -40 C the code and enable edges from the kit buffers carried dump0 to 2.122 V and steer0 from -0.098 to 2.098 V (scratch deck of tune_dac on bias_dist with a tune_pair on each output, schematic, commit efe2620), because the gate nets are driven by two small series devices and loaded by the output switches' gate capacitance (design review R22). A 10 kohm resistor in core_en made it worse, carrying the slowed core_en net to 2.237 V through the floor switches' gates, and was dropped. A 29 kohm resistor in each code pin and MIM decoupling of 7 x 7 to 14 x 14 um on the steer and dump nets bring every gate net within 0.02 V of the rails except steer3, which reaches 2.030 V (doc/dac.md, Section 5.1).
+
+## 33. Noise of r over its budget on the 12 nH tank
+
+With the 12 nH tank and the filtered gate line, the model bench at ff_hot gave -100.81 dBc/Hz at code 15, which meets the specification's -100 but misses the -101.2 dBc/Hz that the budget aims at (`signoff sim signoff/enkwad.toml model --corner ff_hot` on the merge of both changes, before the DAC's edge changes, extracted drawn leaves). The terms at code 15 were -105.98 for the tank, -102.39 for r and -131.4 for the common noise. The steeper tuning of the 12 nH tank raised df / d ln r at code 15 from 331 to 402 MHz, and the noise of r is unchanged at 2.67e-8 per root hertz, so the r term rose by 0.6 dB while the larger swing lowered the tank term by only 0.2 dB. The common term fell by 26 dB, because the filter lowered its noise fourfold and the slope d f / d ln I at code 15 fell from 31.8 to 6.5 MHz. The r term needs the quieter tail units of entry 31, with the faster master and the tail mirror's redraw that they need, which were not done.

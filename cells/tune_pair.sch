@@ -74,10 +74,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 780 -100 0 0 {name=RBN L=20 model=res_high
 C {lab_pin.sym} 780 -130 0 0 {name=l57 lab=lag_n}
 C {lab_pin.sym} 780 -70 0 0 {name=l58 lab=tail}
 C {lab_pin.sym} 760 -100 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 500 140 0 0 {name=RT[4:0] L=3.2 model=res_high_po_5p73 spiceprefix=X mult=1}
-T {five 5.73 x 3.2 um in parallel, about 50 ohm: damps the
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 140 0 0 {name=RT[4:0] L=6.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {five 5.73 x 6.0 um in parallel, about 80 ohm: damps the
 secondary's common mode, which the pair would otherwise
-sustain near 6.5 GHz at low passives; drops 0.2 V at code 15} 540 120 0 0 0.2 0.2 {}
+sustain near 6.1 GHz at low passives on the 12 nH secondary;
+drops about 0.33 V at code 15} 540 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 110 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 500 170 0 0 {name=l62 lab=tap}
 C {lab_pin.sym} 480 140 0 0 {name=l63 lab=vss}

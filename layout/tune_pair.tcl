@@ -418,7 +418,7 @@ foreach sign {-1 1} {
 
 set rt_row    32.8
 set rt_pitch  6.33
-set rt_length 3.2
+set rt_length 6.0
 set rt_rise   [expr {$rt_length - 0.51}]
 for {set k 0} {$k < 7} {incr k} {
     set x [expr {-21.85 + $k * $rt_pitch}]

@@ -10,7 +10,7 @@ A cap_mim_m3_1 of 6 x 6 um, about 76 fF, hangs from each gate. During acquisitio
 
 The gates sit at vdd and swing above it, as the tank nodes do. No switch is placed on them. The switch and the capacitors' lower plates are held at the level of the pair's tail by two res_high_po_0p35 of L = 20 um, about 21 kohm each, in both states. The lower plates therefore swing within the supply, and the switch turns off at the end of acquisition without a step in their DC level, so none of its junctions is forward-biased. The switch's gate is acquire_b, the buffered copy of acquire, high during acquisition.
 
-The secondary's centre tap returns to vdd through five res_high_po_5p73 of L = 3.2 um in parallel, about 50 ohm. Differential currents do not flow in the tap, so the resistor damps only the secondary's common mode (Section 5). It carries the pair's DC current and drops about 0.2 V at code 15.
+The secondary's centre tap returns to vdd through five res_high_po_5p73 of L = 6.0 um in parallel, about 80 ohm (96 ohm at ss_hot with high resistors). Differential currents do not flow in the tap, so the resistor damps only the secondary's common mode (Section 5). It carries the pair's DC current and drops about 0.33 V at code 15.
 
 ## 2. Ports
 
@@ -36,7 +36,7 @@ The devices and the reason for each size are listed below. The values are those 
 | CP, CN | cap_mim_m3_1, 6 x 6 um | 76 fF | lag of about 12 degrees when bridged |
 | MS | nfet_01v8, 12 / 0.15 um, two fingers | about 400 ohm on | a quarter of the two capacitors' reactance in series at 2.5 GHz |
 | RBP, RBN | res_high_po_0p35, L = 20 um | 21 kohm | hold the lower plates at the tail level |
-| RT[4:0] | res_high_po_5p73, L = 3.2 um, five in parallel | 50 ohm | damp the secondary's common mode at every corner and crossing |
+| RT[4:0] | res_high_po_5p73, L = 6.0 um, five in parallel | 80 ohm | damp the secondary's common mode at every corner and crossing |
 
 RP and RN are 169 ohm at ss_cold and 134 ohm at ff_hot, the corners of Section 4.
 

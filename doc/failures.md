@@ -131,3 +131,7 @@ At ff, 1.98 V, -40 C the code and enable edges from the kit buffers carried dump
 ## 33. Noise of r over its budget on the 12 nH tank
 
 With the 12 nH tank and the filtered gate line, the model bench at ff_hot gave -100.81 dBc/Hz at code 15, which meets the specification's -100 but misses the -101.2 dBc/Hz that the budget aims at (`signoff sim signoff/enkwad.toml model --corner ff_hot` on the merge of both changes, before the DAC's edge changes, extracted drawn leaves). The terms at code 15 were -105.98 for the tank, -102.39 for r and -131.4 for the common noise. The steeper tuning of the 12 nH tank raised df / d ln r at code 15 from 331 to 402 MHz, and the noise of r is unchanged at 2.67e-8 per root hertz, so the r term rose by 0.6 dB while the larger swing lowered the tank term by only 0.2 dB. The common term fell by 26 dB, because the filter lowered its noise fourfold and the slope d f / d ln I at code 15 fell from 31.8 to 6.5 MHz. The r term needs the quieter tail units of entry 31, with the faster master and the tail mirror's redraw that they need, which were not done.
+
+## 34. Second tone of the 12 nH secondary at low passives
+
+`make crossings` on the 12 nH tank (commit 7e6a0db) put a 3.33 GHz tone 21.8 dB under the 2.79 GHz carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone_crossing. It is the secondaries' common-mode oscillation of entries 14 and 21, now near 6.1 GHz on the larger secondary, mixed with the carrier. The 50 ohm centre tap no longer damped it. Scratch runs of the band deck on that run's extracted netlists with the tap resistors lengthened gave 45.2 dB down at L = 4.5 um and 62.5 dB at L = 6.0 um, with code 15 at ss_hot at 2.509 and 2.511 GHz. The five tap resistors of tune_pair are now 6.0 um long, about 80 ohm, drawn and extracted: `signoff sim signoff/enkwad_checks.toml tone --corner ss_cold_rclow` at commit fb4bf7d gives 59.6 dB, and the band bench at ss_hot gives 2.5111 GHz at code 15.

@@ -190,3 +190,7 @@ The band figures of that commit come from `signoff sim signoff/enkwad.toml band 
 Both band rows were met, by 0.28 % at ff_hot and 0.24 % at ss_hot. At the same commit the tone bench of signoff/enkwad_checks.toml gave 58.7 dB at ss_cold_rclow, the forced bench gave wrong_mode_starts = 0 at ss_hot, ff_hot and ss_cold_rclow, the largest step at tt was 26.06 MHz (steps bench), and the device-voltage bench left the tuning pairs at 1.61 V at most. The crossings of doc/crossings.md still put code 0 at 2.385 GHz at ff_cold and 2.383 GHz at ss_cold_rclow (band bench only).
 
 The model bench (`signoff sim signoff/enkwad.toml model --corner ff_hot`, same commit) gave -99.3 dBc/Hz at code 15, against the -100 dBc/Hz of phase_noise and the -100.8 that the same bench gives on the kept design at commit 0ac9218. The noise of r rose from -102.8 to -101.0 dBc/Hz, because the frequency at the top codes moves more with r when the lag is smaller, and the tank's own term rose from -105.2 to -104.3 dBc/Hz as the model's amplitude fell from 1.00 to 0.77 V. The same bench with the tap of that netlist set back to 50 ohm still gave -99.97 dBc/Hz, so the lag itself, not the tap, costs the row. The change was therefore reverted. The MIM share would have been about 51 % of the tank (255 of about 502 fF at tt, from the model's capacitance), as it already is with the kept cell (249 of 491 fF), against the 45 % of the architecture (Section 4, Band).
+
+### 5.7 Tap of 80 ohm on the 12 nH secondary
+
+The 12 nH secondary moved the common-mode oscillation down to about 6.1 GHz, and at the ss_cold_rclow crossing the 50 ohm tap left its mixing product 21.8 dB under the carrier at code 15 (doc/failures.md, entry 34). Tap resistors of L = 6.0 um, about 80 ohm, put it 62.5 dB down there. The larger DC drop, about 0.33 V at code 15, lowers code 15 at the ss_cold_rclow crossing by 0.3 % and leaves code 15 at ss_hot unchanged within 0.01 % (scratch runs of the band deck, doc/failures.md entry 34). The drawn cell with these resistors passes its DRC and LVS (`signoff run signoff/tune_pair.toml` at commit fb4bf7d, area 2116.8 um2).

@@ -89,6 +89,21 @@ The 60 starts from noise of `make mode-seeds` are summarized below.
 
 No run failed to simulate or to be measured. The 60 ngspice runs took 60 to 113 s of CPU each, 5328 s in all, while the crossing and band-plot runs shared the machine. The runs of the earlier schematic design (270 ohm gate resistors, an acquisition lag of about 20 degrees) also gave 0 wrong-mode starts of 60.
 
+### 5.1 Rerun on the 12 nH tank
+
+`make mode-seeds` was run again on the circuits of commit 7e6a0db (12 nH tank, filtered gate line, 50 ohm centre taps, the drawn leaves extracted). All 60 starts settled with Q lagging I, as listed below. The mode test (`make mode-test`) was not rerun; the forced_mode row covers that start at the four corners in CI.
+
+| Figure | Value |
+|---|---|
+| Starts | 60 |
+| Wrong-mode starts | 0 |
+| Unmeasured starts | 0 |
+| Lag at code 0, over the seeds | 90.97 to 90.99 deg |
+| Lag at code 8, over the seeds | 90.29 deg |
+| Lag at code 15, over the seeds | 90.23 deg |
+
+The 60 ngspice runs took 61 to 163 s of CPU each, 5522 s in all, while the crossing and device-voltage runs shared the machine. The longer centre-tap resistors of tune_pair (commit fb4bf7d) came after this run.
+
 ## 6. Not covered
 
 The make targets run the typical corner only. The forced start at codes 0 and 15 also runs at the four corners of the specification and one crossing in CI (forced_mode). Other crossings and mismatch were not run, nor was a forced wake-up through the sequencer (seq_macro). The drive trials and the margin of Section 3 rest on code 0 alone. The wrong mode was not forced in any other shape, such as a drive of one tank or an in-phase start.

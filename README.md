@@ -10,43 +10,38 @@ Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler 
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) describes the macro, its ports and operating conditions, and gives the results below in its Section 4 with the main curves. The table gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit 9818593 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff labels it "schematic" or "configured", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+The datasheet (doc/datasheet.md) describes the macro, its ports and operating conditions, and gives the results below in its Section 4 with the main curves. The table gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit b00e887 (build/signoff/NAME for each configuration). signoff/enkwad_checks.toml (single_tone_crossing, forced_mode) passed in the same run. The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff labels it "schematic" or "configured", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| quadrature_typical | 86 to 94 deg | 90.34 deg | tt, code 8 | extracted | CI | met |
-| quadrature_corners | 86 to 94 deg | 90.34 to 90.37 deg | four corners, code 8 | extracted | CI | met |
-| code0_frequency | at most 2.38 GHz | 2.399 GHz | ff_hot (tt 2.331, ss_cold 2.262, ss_hot 2.256) | extracted | CI | not met, pending |
-| code15_frequency | at least 2.50 GHz | 2.512 GHz | ss_hot (tt 2.639, ss_cold 2.565, ff_hot 2.719) | extracted | CI | met |
-| code_step | at most 30 MHz | 25.36 MHz | tt | extracted | CI | met |
-| quadrature_error | -4 to 4 deg, mean and three sigma | 1.94 deg | tt, code 0, 30 samples (code 15: 0.45) | extracted | CI | met |
-| quadrature_error_stretch | -2 to 2 deg | 1.94 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
+| quadrature_typical | 86 to 94 deg | 90.30 deg | tt, code 8 | extracted | CI | met |
+| quadrature_corners | 86 to 94 deg | 90.29 to 90.33 deg | four corners, code 8 | extracted | CI | met |
+| code0_frequency | at most 2.38 GHz | 2.370 GHz | ff_hot (tt 2.311, ss_cold 2.248, ss_hot 2.238) | extracted | CI | met |
+| code15_frequency | at least 2.50 GHz | 2.511 GHz | ss_hot (tt 2.637, ss_cold 2.567, ff_hot 2.715) | extracted | CI | met |
+| code_step | at most 30 MHz | 26.68 MHz | tt | extracted | CI | met |
+| quadrature_error | -4 to 4 deg, mean and three sigma | 1.84 deg | tt, code 0, 30 samples (code 15: 0.49) | extracted | CI | met |
+| quadrature_error_stretch | -2 to 2 deg | 1.84 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
 | wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
-| ready_sequence | 45 to 135 deg | 90.26 to 91.22 deg | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_frequency | at most 1 % | 0.0001 % | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_amplitude | at most 10 % | 0.002 % | ss_hot, code 0 | extracted | CI | met |
-| buffer_amplitude | at least 400 mV | 578.1 mV | ss_cold | extracted | CI | met |
-| supply_current | at most 19 mA | 12.50 mA | tt, code 8 | extracted | CI | met |
+| ready_sequence | 45 to 135 deg | 90.25 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
+| ready_frequency | at most 1 % | 0.0012 % | ss_hot, code 15 | extracted | CI | met |
+| ready_amplitude | at most 10 % | 0.033 % | tt, code 0 | extracted | CI | met |
+| buffer_amplitude | at least 400 mV | 666.3 mV | ss_cold | extracted | CI | met |
+| supply_current | at most 19 mA | 12.52 mA | tt, code 8 | extracted | CI | met |
 | powerdown_current | at most 5 uA | 0.472 uA | ff_hot | extracted | CI | met |
-| model_frequency | at most 2 % | 1.00 % | ss_cold (tt 0.78, ss_hot 0.47, ff_hot 0.41), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
-| phase_noise | at most -100 dBc/Hz | -101.0 dBc/Hz | ff_hot, code 15 (tt -102.4, ss_cold -103.5, ss_hot -103.3) | model, from transistor .noise | CI | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -101.0 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
-| sequencer_bench | 0 failures | 0 of 7113 checks | RTL in Icarus | RTL | CI | met |
+| model_frequency | at most 2 % | 1.14 % | ss_cold (tt 0.76, ss_hot 0.50, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
+| phase_noise | at most -100 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 (tt -101.66, ss_cold -103.16, ss_hot -103.33), tank, r and common terms | model, from transistor .noise | CI | not met, pending |
+| phase_noise_stretch | at most -110 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
+| sequencer_bench | 0 failures | 0 | RTL in Icarus | RTL | CI | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus, enable low at power-up | RTL | CI | met |
 | flow_violations | 0 | 0 | routed, sky130hd | routed layout | CI | met |
 | flow_setup_slack | at least 0 ns | 0.970 ns | slow library, 5 % derate | routed layout | CI | met |
 | flow_hold_slack | at least 0 ns | 0.132 ns | fast library, 5 % derate | routed layout | CI | met |
-| single_tone (own) | at least 30 dB below the carrier | 58.6 dB | ss_cold, codes 0 and 15 at four corners | extracted | CI | met |
-| single_tone_crossing (own) | at least 30 dB below the carrier | 59.7 dB | ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
-| forced_mode (own) | 0 wrong-mode starts | 0 | four corners and ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
-| startup_gm (own, gm_pair) | at least 4.87 mS | 4.987 mS | ff_hot | drawn leaf | CI | met |
-| steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | CI | met |
-| tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.00 % | tt, 30 samples | drawn leaf | CI | met |
-| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06 | met |
-| crossings | rows of the band and wake benches | all met but code 0 (up to 2.411 GHz at ff_cold) | five crossings | extracted | make crossings (doc/crossings.md), before the bias input was rebuilt | code 0 not met |
-| device voltages | kit ratings | 2.08 V on 127 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages on the circuits of 9818593 | not met, pending |
+| single_tone (own) | at least 30 dB below the carrier | 60.0 dB | ff_hot, codes 0 and 15 at four corners | extracted | CI | met |
+| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06, 10 nH tank, not repeated | met on the earlier circuits |
+| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and ss_cold_rclow; a 21.8 dB tone at ss_cold_rclow, now 59.6 dB down with the longer centre taps | five crossings | extracted | make crossings at 7e6a0db, tone rerun at fb4bf7d (doc/crossings.md) | code 0 not met at two crossings |
+| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 7e6a0db | not met, pending |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are caught: tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit 9818593, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). The DAC floor fault cannot be judged while phase_noise misses without it, so it stands in signoff/pending; with the fault the model bench gives -96.21 dBc/Hz at ff_hot (doc/model.md, Section 6). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit 9818593, extracted).
 
 ![band](doc/plots/band.png)
 
@@ -75,23 +70,19 @@ Further make targets are listed below. Every one but make layout, which `make al
 
 ## 3. Runtime
 
-The `.ci/run` of Section 1 took 1573 s of wall time on this machine's 8 cores, within the 30 minute budget. The run before it, of commit 63a4819 with the same circuits but sequencer benches that ran 20 ns longer, took 1947 s, and the wake and macro benches were then cut to end 40 ns after the later ready. The machine's speed varies by about a quarter from run to run. The simulation times of the run at 9818593 are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time. No single simulation takes more than 5 minutes of CPU.
+The `.ci/run` of Section 1 ran on a clean clone of commit b00e887 on this machine's 8 cores. Its signoff/enkwad.toml took 2132 s for the rows and 450 s for the planted faults, so the whole run exceeds the 30 minute budget. The model bench now runs a second macro run at each code for the common slope, and the faults check reruns it at the four corners. The longest single runs, a wake phase at ff_hot (357 s of CPU) and the macro at tt (356 s of wall time under full load), exceed 5 minutes, against 214 s before the gate-line filter and the DAC's decoupling were added. Both are open. The simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|
-| macro | 4 | 823 | 213 | wall |
-| band | 8 | 488 | 64 | CPU |
-| steps | 16 | 845 | 58 | CPU |
-| quad | 60 | 3422 | 114 | wall |
-| wake | 16 | 3185 | 214 | CPU |
-| pdown | 1 | 4 | 4 | wall |
-| model | 72 | 1481 | 69 | CPU |
-| seq_rtl, seq_flow | 2 | about 72 | about 71 | CPU, from `signoff sim` of each |
-| tone (own, ss_cold_rclow) | 2 | 125 | 65 | CPU |
-| forced (own) | 10 | 671 | 69 | CPU |
-| gm_pair_gm, tail_match, tune_fund (drawn leaves) | 36 | 13 | 1 | wall |
+| macro | 4 | 1360 | 356 | wall |
+| band | 8 | 910 | 138 | CPU |
+| steps | 16 | 1361 | 110 | CPU |
+| quad | 60 | 4910 | 153 | wall |
+| wake | 16 | 5211 | 357 | CPU |
+| pdown | 1 | 14 | 14 | wall |
+| model | 118 | 4096 | 115 | CPU |
 
-The faults check of signoff/enkwad.toml took 233 s. It reruns the band at the four corners for the tuning-polarity fault, the model bench at the four corners for the DAC floor fault and the Icarus testbench for the sequencer fault, and the gm pair's layout fault reruns its LVS (2 s). Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10). The steps, quad and model benches read 46 to 58 ns of a 58 ns run, which reads the frequency within 0.005 % and the quadrature error's row figure within 0.01 degree of the band bench's 55 to 80 ns (doc/model.md, doc/mismatch.md).
+Every oscillator bench runs at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10).
 
 ## 4. Documents
 

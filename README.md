@@ -70,7 +70,7 @@ Further make targets are listed below. Every one but make layout, which `make al
 
 ## 3. Runtime
 
-The `.ci/run` of Section 1 ran on a clean clone of commit b00e887 on this machine's 8 cores. Its signoff/enkwad.toml took 2132 s for the rows and 450 s for the planted faults, so the whole run exceeds the 30 minute budget. The model bench now runs a second macro run at each code for the common slope, and the faults check reruns it at the four corners. The longest single runs, a wake phase at ff_hot (357 s of CPU) and the macro at tt (356 s of wall time under full load), exceed 5 minutes, against 214 s before the gate-line filter and the DAC's decoupling were added. Both are open. The simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time.
+The `.ci/run` of Section 1 ran on a clean clone of commit b00e887 on this machine's 8 cores. It took 2812 s of wall time, over the 30 minute budget, of which signoff/enkwad.toml took 2132 s for the rows and 450 s for the planted faults. The model bench now runs a second macro run at each code for the common slope, and the faults check reruns it at the four corners. The longest single runs, a wake phase at ff_hot (357 s of CPU) and the macro at tt (356 s of wall time under full load), exceed 5 minutes, against 214 s before the gate-line filter and the DAC's decoupling were added. Both are open. The simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|

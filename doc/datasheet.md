@@ -46,41 +46,41 @@ Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v
 
 ## 4. Results
 
-Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit 9818593 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit b00e887 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| quadrature_typical | 86 to 94 deg | 90.34 deg | tt, code 8 | extracted | CI | met |
-| quadrature_corners | 86 to 94 deg | 90.34 to 90.37 deg | four corners, code 8 | extracted | CI | met |
-| code0_frequency | at most 2.38 GHz | 2.399 GHz | ff_hot (tt 2.331, ss_cold 2.262, ss_hot 2.256) | extracted | CI | not met, pending |
-| code15_frequency | at least 2.50 GHz | 2.512 GHz | ss_hot (tt 2.639, ss_cold 2.565, ff_hot 2.719) | extracted | CI | met |
-| code_step | at most 30 MHz | 25.36 MHz | tt | extracted | CI | met |
-| quadrature_error | -4 to 4 deg, mean and three sigma | 1.94 deg | tt, code 0, 30 samples (code 15: 0.45) | extracted | CI | met |
-| quadrature_error_stretch | -2 to 2 deg | 1.94 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
+| quadrature_typical | 86 to 94 deg | 90.30 deg | tt, code 8 | extracted | CI | met |
+| quadrature_corners | 86 to 94 deg | 90.29 to 90.33 deg | four corners, code 8 | extracted | CI | met |
+| code0_frequency | at most 2.38 GHz | 2.370 GHz | ff_hot (tt 2.311, ss_cold 2.248, ss_hot 2.238) | extracted | CI | met |
+| code15_frequency | at least 2.50 GHz | 2.511 GHz | ss_hot (tt 2.637, ss_cold 2.567, ff_hot 2.715) | extracted | CI | met |
+| code_step | at most 30 MHz | 26.68 MHz | tt | extracted | CI | met |
+| quadrature_error | -4 to 4 deg, mean and three sigma | 1.84 deg | tt, code 0, 30 samples (code 15: 0.49) | extracted | CI | met |
+| quadrature_error_stretch | -2 to 2 deg | 1.84 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
 | wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
-| ready_sequence | 45 to 135 deg | 90.26 to 91.22 deg | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_frequency | at most 1 % | 0.0001 % | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_amplitude | at most 10 % | 0.002 % | ss_hot, code 0 | extracted | CI | met |
-| buffer_amplitude | at least 400 mV | 578.1 mV | ss_cold | extracted | CI | met |
-| supply_current | at most 19 mA | 12.50 mA | tt, code 8 | extracted | CI | met |
+| ready_sequence | 45 to 135 deg | 90.25 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
+| ready_frequency | at most 1 % | 0.0012 % | ss_hot, code 15 | extracted | CI | met |
+| ready_amplitude | at most 10 % | 0.033 % | tt, code 0 | extracted | CI | met |
+| buffer_amplitude | at least 400 mV | 666.3 mV | ss_cold | extracted | CI | met |
+| supply_current | at most 19 mA | 12.52 mA | tt, code 8 | extracted | CI | met |
 | powerdown_current | at most 5 uA | 0.472 uA | ff_hot | extracted | CI | met |
-| model_frequency | at most 2 % | 1.00 % | ss_cold (tt 0.78, ss_hot 0.47, ff_hot 0.41), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
-| phase_noise | at most -100 dBc/Hz | -101.0 dBc/Hz | ff_hot, code 15 (tt -102.4, ss_cold -103.5, ss_hot -103.3) | model, from transistor .noise | CI | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -101.0 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
-| sequencer_bench | 0 failures | 0 of 7113 checks | RTL in Icarus | RTL | CI | met |
+| model_frequency | at most 2 % | 1.14 % | ss_cold (tt 0.76, ss_hot 0.50, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
+| phase_noise | at most -100 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 (tt -101.66, ss_cold -103.16, ss_hot -103.33), tank, r and common terms | model, from transistor .noise | CI | not met, pending |
+| phase_noise_stretch | at most -110 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
+| sequencer_bench | 0 failures | 0 | RTL in Icarus | RTL | CI | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus, enable low at power-up | RTL | CI | met |
 | flow_violations | 0 | 0 | routed, sky130hd | routed layout | CI | met |
 | flow_setup_slack | at least 0 ns | 0.970 ns | slow library, 5 % derate | routed layout | CI | met |
 | flow_hold_slack | at least 0 ns | 0.132 ns | fast library, 5 % derate | routed layout | CI | met |
-| single_tone (own) | at least 30 dB below the carrier | 58.6 dB | ss_cold, codes 0 and 15 at four corners | extracted | CI | met |
-| single_tone_crossing (own) | at least 30 dB below the carrier | 59.7 dB | ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
+| single_tone (own) | at least 30 dB below the carrier | 60.0 dB | ff_hot, codes 0 and 15 at four corners | extracted | CI | met |
+| single_tone_crossing (own) | at least 30 dB below the carrier | 59.6 dB | ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
 | forced_mode (own) | 0 wrong-mode starts | 0 | four corners and ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
 | startup_gm (own, gm_pair) | at least 4.87 mS | 4.987 mS | ff_hot | drawn leaf | CI | met |
-| steered_fundamental (own, tune_pair) | at least 1.18 | 1.270 | ff_hot | drawn leaf | CI | met |
+| steered_fundamental (own, tune_pair) | at least 1.18 | 1.271 | ff_hot | drawn leaf | CI | met |
 | tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.00 % | tt, 30 samples | drawn leaf | CI | met |
-| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06 | met |
-| crossings | rows of the band and wake benches | all met but code 0 (up to 2.411 GHz at ff_cold) | five crossings | extracted | make crossings (doc/crossings.md), before the bias input was rebuilt | code 0 not met |
-| device voltages | kit ratings | 2.08 V on 127 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages on the circuits of 9818593 | not met, pending |
+| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06, 10 nH tank, not repeated | met on the earlier circuits |
+| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and ss_cold_rclow; a 21.8 dB tone at ss_cold_rclow, now 59.6 dB down with the longer centre taps | five crossings | extracted | make crossings at 7e6a0db, tone rerun at fb4bf7d (doc/crossings.md) | code 0 not met at two crossings |
+| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 7e6a0db | not met, pending |
 
 Three planted faults are caught in CI: the tuning pairs wired with the wrong polarity (code15_frequency), the DAC's floor units without their degeneration (phase_noise, through the noise of r) and ready one cycle early in the sequencer (sequencer_bench). A fourth, a dummy gate tied to a signal in gm_pair, is caught by its LVS.
 

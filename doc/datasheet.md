@@ -166,15 +166,17 @@ The items below are not met or not built, and stand in signoff/pending.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| code0_frequency | 2.399 GHz at ff_hot, limit 2.38 GHz | Against tt, code 0 rises by 2.9 % at ff_hot and code 15 falls by 4.8 % at ss_hot. The frequency rises roughly as the square root of 1 + k r / (g Q0), so the step falls from 25 to 14 MHz across the codes, and a binary DAC within the 30 MHz step cannot span the ratio of about 1.14 at tt that the corners need. Four recorded attempts (doc/failures.md, entries 12, 15, 16 and 24) missed, and the fourth met the band only by raising the phase noise at ff_hot over its limit. |
-| phase_noise_stretch | -101.0 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz | the noise of the tail and DAC units in r and a noise factor of 3.1 to 3.8 (model) |
-| device_voltages | 2.08 V on 127 devices across the supply at 1.98 V (make device-voltages on the circuits of commit 9818593) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the logic, switch and bias devices that span it (doc/device_voltages.md) |
+| phase_noise | -99.93 dBc/Hz at ff_hot, code 15, limit -100 dBc/Hz (CI at b00e887) | the flicker noise of the tail and DAC units in r (r term -101.8 dBc/Hz); the common term is -110.8 dBc/Hz with the filtered gate line (doc/failures.md, entries 31, 33 and 34) |
+| dac_floor_degeneration fault | -96.21 dBc/Hz at ff_hot with the fault | its row misses without the fault too, so sign-off cannot judge it |
+| phase_noise_stretch | -99.93 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz | as phase_noise (model) |
+| device_voltages | 2.04 V on 134 devices across the supply at 1.98 V (make device-voltages on the circuits of commit 7e6a0db) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the devices that span it, and kit buffers overshoot it by up to 0.06 V on their edges (doc/device_voltages.md, Section 4) |
+| simulation_time | 2812 s for the whole CI run; longest run 357 s of CPU | over the 30 minute and 5 minute budgets (README, Section 3) |
 
 The following limits of the design and of its checks also apply.
 
 - The transformers are SPICE models outside the drawn core. bias_dist, tune_dac, sf_buffer and tank_cap are not drawn, and the routing between the leaves is an estimate, so the figures labelled extracted come from three extracted leaves.
 - Phase noise is a model estimate from transistor .noise at the operating point. It leaves out the tail's noise near twice the carrier and the tuning pairs' switching noise (doc/model.md, Section 7), and its margin at ff_hot, code 15, is 1.0 dB.
-- The tank capacitor is about half of the tank capacitance, so the MIM corner spread alone moves the band by about 3 %.
+- code0_frequency and code15_frequency are met on the 12 nH tank with margins of 0.4 % (2.370 GHz at ff_hot, 2.511 GHz at ss_hot, CI at b00e887), but code 0 is up to 2.388 GHz at the ff_cold and ss_cold_rclow crossings (doc/crossings.md).
 - Enable must be low while vdd comes up (Section 2).
 
 ## 10. Release

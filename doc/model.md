@@ -74,6 +74,28 @@ The phase noise at 1 MHz is a model estimate from transistor .noise, not a simul
 
 The -100 dBc/Hz row is met at every corner, with 0.8 dB to spare at ff_hot and code 15. The -110 dBc/Hz stretch goal is missed above code 0. At tt the noise factor F is 3.3 to 3.7, mostly the tail's white noise, which leaves the pair on one side or the other at every phase. The relative noise of r is 2.6e-8 per root hertz at code 15 (tt), against the 1.4e-8 that would hold its term 6 dB under the limit, and it comes from the units' own noise, since the gate line's share cancels to within about 19 dB. Each run also prints the operating amplitude, r, theta, F and both noise terms per code.
 
+### 4.1 On the 12 nH tank with the complete estimate
+
+The CI run at commit b00e887 (clean clone, drawn leaves extracted) gives the figures below at code 15, the worst code at every corner, in dBc/Hz. The tank term is equation 12 with F of the gm pair alone, r the noise of r and common the noise common to both currents.
+
+| Corner | Tank | r | Common | Sum | f_err_pct |
+|---|---|---|---|---|---|
+| tt | -106.82 | -103.32 | -120.60 | -101.66 | 0.756 |
+| ss_cold | -107.98 | -105.05 | -119.32 | -103.16 | 1.140 |
+| ss_hot | -107.11 | -106.26 | -114.70 | -103.33 | 0.500 |
+| ff_hot | -105.74 | -101.78 | -110.75 | -99.93 | 0.444 |
+
+The sum misses the specification's -100 dBc/Hz at ff_hot by 0.07 dB and the budget's -101.2 dBc/Hz at ff_hot and tt. The r term is over its -104 dBc/Hz budget at tt and ff_hot, and the tank term over -106 at ff_hot by 0.26 dB. The common term meets its -109.5 dBc/Hz budget at every corner.
+
+The model's quadrature error at tt, beside the quad bench of the same run, is listed below in degrees. The model's mean is its stray term k' Q / m.
+
+| Code | Model mean | Model three sigma | Model mean and three sigma | Quad bench mean | Quad bench three sigma | Quad bench mean and three sigma |
+|---|---|---|---|---|---|---|
+| 0 | 1.80 | 2.20 | 4.00 | 1.02 | 0.82 | 1.84 |
+| 15 | 0.37 | 0.13 | 0.50 | 0.28 | 0.21 | 0.49 |
+
+The model overstates the spread at code 0 by a factor of about 2.7 and the mean by 0.8 degrees, and follows the bench at code 15. The tanks' detuning by the currents, which grows as 1 / m^2, dominates the model at code 0. Taking epsilon as 2 (f_I - f_Q) / f may overstate how much of the detuning becomes phase error, and the relation was not adjusted to the bench.
+
 ## 5. Macro window
 
 The macro runs are the bench's main cost, so they use benches/static_short.sp, which stops at 58 ns instead of 80 ns, and the meter reads 46 to 58 ns instead of 55 to 80 ns, 6 ns after acquisition ends at 40 ns. The steps and quad benches use the same deck and window. With the time step fixed at 5 ps, a shorter run follows the same path as the long one up to its end. The windows were compared on the waveforms of `signoff sim signoff/enkwad.toml band --corner tt` at commit a2274be, as listed below.

@@ -17,6 +17,11 @@
 vdd  vdd 0 {vdd}
 xdut vdd 0 lo_ip lo_in lo_qp lo_qn static_macro code={code} iref={iref}
 
+* KLU solves the same matrices as the default solver in about three quarters
+* of the time, with the same waveforms (README, Section 3). .noise
+* needs the default solver, so only transient decks set it.
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -102,12 +102,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 20 0 0 {name=MN W=16 L=0.5 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {master unit, the common 16/0.5 device and 2.85 um resistor at 200 uA} 180 20 0 0 0.2 0.2 {}
+T {master unit, the common 16/0.5 device and 14.56 um resistor at 200 uA} 180 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 -10 0 1 {name=l37 lab=nm}
 C {lab_pin.sym} 120 20 0 0 {name=l38 lab=nm}
 C {lab_pin.sym} 160 50 0 1 {name=l39 lab=sm}
 C {lab_pin.sym} 160 20 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 160 110 0 0 {name=RN L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 160 110 0 0 {name=RN L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 160 80 0 1 {name=l41 lab=sm}
 C {lab_pin.sym} 160 140 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 140 110 0 0 {name=l43 lab=vss}

@@ -28,12 +28,12 @@ C {sky130_fd_pr/nfet_01v8.sym} -60 40 0 0 {name=MBP[1:0] W=16 L=0.5 nf=2 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sink units, the common 16/0.5 device and 2.85 um resistor} -200 100 0 0 0.2 0.2 {}
+T {sink units, the common 16/0.5 device and 14.56 um resistor} -200 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 10 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} -80 40 0 0 {name=l22 lab=ngate}
 C {lab_pin.sym} -40 70 0 1 {name=l23 lab=srcp[1:0]}
 C {lab_pin.sym} -40 40 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} -40 160 0 0 {name=RBP[1:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -40 160 0 0 {name=RBP[1:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -40 130 0 1 {name=l25 lab=srcp[1:0]}
 C {lab_pin.sym} -40 190 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -60 160 0 0 {name=l27 lab=vss}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 260 10 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 220 40 0 0 {name=l32 lab=ngate}
 C {lab_pin.sym} 260 70 0 1 {name=l33 lab=srcn[1:0]}
 C {lab_pin.sym} 260 40 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 260 160 0 0 {name=RBN[1:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 160 0 0 {name=RBN[1:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 130 0 1 {name=l35 lab=srcn[1:0]}
 C {lab_pin.sym} 260 190 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 240 160 0 0 {name=l37 lab=vss}

@@ -15,8 +15,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {unit 16/0.5: 200 uA at about 0.15 V overdrive} -200 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} -40 80 0 0 {name=RI[5:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {degeneration, 0.9 kohm and about 0.18 V at 200 uA, 2.85 um wide so the heads match} -10 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} -40 80 0 0 {name=RI[5:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {degeneration, 14.56 um: about 1.8 kohm and 0.36 V at 200 uA, twice the 6.66 um first drawn, which halves the units' flicker share of r; 2.85 um wide so the heads match} -10 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 -30 0 1 {name=l1 lab=sumi}
 C {lab_pin.sym} -80 0 0 0 {name=l2 lab=ngate}
 C {lab_pin.sym} -40 30 0 1 {name=l3 lab=srci[5:0]}
@@ -28,7 +28,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MQ[5:0] W=16 L=0.5 nf=2 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_2p85.sym} 260 80 0 0 {name=RQ[5:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 80 0 0 {name=RQ[5:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l11 lab=sumq}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=ngate}
 C {lab_pin.sym} 260 30 0 1 {name=l13 lab=srcq[5:0]}

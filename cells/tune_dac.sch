@@ -24,7 +24,7 @@ C {lab_pin.sym} -40 -30 0 1 {name=l1 lab=dfi[3:0]}
 C {lab_pin.sym} -80 0 0 0 {name=l2 lab=ngate}
 C {lab_pin.sym} -40 30 0 1 {name=l3 lab=sfi[3:0]}
 C {lab_pin.sym} -40 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} -40 100 0 0 {name=RFI[3:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -40 100 0 0 {name=RFI[3:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -40 70 0 1 {name=l5 lab=sfi[3:0]}
 C {lab_pin.sym} -40 130 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -60 100 0 0 {name=l7 lab=vss}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 260 -30 0 1 {name=l12 lab=di[14:0]}
 C {lab_pin.sym} 220 0 0 0 {name=l13 lab=ngate}
 C {lab_pin.sym} 260 30 0 1 {name=l14 lab=sui[14:0]}
 C {lab_pin.sym} 260 0 0 1 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 260 100 0 0 {name=RUI[14:0] L=5.78 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 100 0 0 {name=RUI[14:0] L=12.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 70 0 1 {name=l16 lab=sui[14:0]}
 C {lab_pin.sym} 260 130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 240 100 0 0 {name=l18 lab=vss}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 420 -160 0 1 {name=l26 lab=vss}
 T {floor units, 4 x 200 uA for the 0.8 mA floor} -260 40 0 0 0.2 0.2 {}
 T {floor switches, as the output switches} -240 -230 0 0 0.2 0.2 {}
 T {code unit 18/0.5: 1.125 tail units, sets the top of the band} 100 40 0 0 0.2 0.2 {}
-T {degeneration 0.8 kohm, the tail unit's 0.9 kohm times 16/18, 2.85 um wide so the heads match} 100 140 0 0 0.2 0.2 {}
+T {degeneration 12.2 um, about 1.5 kohm: 4 % under the tail unit's 1.8 kohm times 16/18, for the 3 % of code current that the code units lose at ss_hot to the tail units; 2.85 um wide so the heads match} 100 140 0 0 0.2 0.2 {}
 T {output switch 10/0.15: about 35 mV at 200 uA, 1.62 V} 60 -250 0 0 0.2 0.2 {}
 T {dump switch 4/0.15: drain at vdd,
 the unit stays saturated at any size} 360 -250 0 0 0.2 0.2 {}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 760 -30 0 1 {name=l27 lab=dfq[3:0]}
 C {lab_pin.sym} 720 0 0 0 {name=l28 lab=ngate}
 C {lab_pin.sym} 760 30 0 1 {name=l29 lab=sfq[3:0]}
 C {lab_pin.sym} 760 0 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 760 100 0 0 {name=RFQ[3:0] L=6.66 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 760 100 0 0 {name=RFQ[3:0] L=14.56 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 760 70 0 1 {name=l31 lab=sfq[3:0]}
 C {lab_pin.sym} 760 130 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 740 100 0 0 {name=l33 lab=vss}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l38 lab=dq[14:0]}
 C {lab_pin.sym} 1020 0 0 0 {name=l39 lab=ngate}
 C {lab_pin.sym} 1060 30 0 1 {name=l40 lab=suq[14:0]}
 C {lab_pin.sym} 1060 0 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1060 100 0 0 {name=RUQ[14:0] L=5.78 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1060 100 0 0 {name=RUQ[14:0] L=12.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1060 70 0 1 {name=l42 lab=suq[14:0]}
 C {lab_pin.sym} 1060 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1040 100 0 0 {name=l44 lab=vss}

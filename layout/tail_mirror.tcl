@@ -16,9 +16,15 @@ set slot0     3.0
 set ring      1.2
 set ring_foot 2.0
 
-set y_res     7.9
-set y_unit   19.4
-set y_switch 28.7
+# res_l is the degeneration resistors' length; the rows above them move up
+# with it, and their heads sit 0.07 um past each end of the body
+set res_l     14.56
+set res_grow  [expr {$res_l - 6.66}]
+set res_half  [expr {2.08 + $res_l / 2.0}]
+set res_head  [expr {0.07 + $res_l / 2.0}]
+set y_res     [expr {7.9 + $res_grow / 2.0}]
+set y_unit    [expr {19.4 + $res_grow}]
+set y_switch  [expr {28.7 + $res_grow}]
 
 set width  [expr {2 * $slot0 + 13 * $pitch}]
 set height [expr {$y_switch + 4.1 + $ring}]
@@ -94,8 +100,8 @@ for {set k 0} {$k < 14} {incr k} {
     }
     device sky130_fd_pr__nfet_01v8 unit_$suffix $cx $y_unit 0.935 4.285 \
         w 8 l 0.5 nf 2 guard 0 topc 1 botc 0
-    device sky130_fd_pr__res_high_po_2p85 res_$suffix $cx $y_res 1.425 5.41 \
-        l 6.66 guard 0
+    device sky130_fd_pr__res_high_po_2p85 res_$suffix $cx $y_res 1.425 $res_half \
+        l $res_l guard 0
 }
 
 device sky130_fd_pr__nfet_01v8 switch_i $x_switch_i $y_switch 1.105 2.94 \
@@ -138,8 +144,8 @@ for {set k 0} {$k < 14} {incr k} {
     rect metal1 [expr {$cx - 0.905}] $diff_bottom [expr {$cx - 0.675}] $strap_bottom
     rect metal1 [expr {$cx + 0.675}] $diff_bottom [expr {$cx + 0.905}] $strap_bottom
     rect metal1 [expr {$cx - 0.905}] $strap_bottom [expr {$cx + 0.905}] $strap_top
-    rect metal1 [expr {$cx - 0.295}] [expr {$y_res + 3.4}] [expr {$cx + 0.295}] $strap_top
-    rect metal1 [expr {$cx - 0.295}] [expr {$ring_foot - 0.1}] [expr {$cx + 0.295}] [expr {$y_res - 3.4}]
+    rect metal1 [expr {$cx - 0.295}] [expr {$y_res + $res_head}] [expr {$cx + 0.295}] $strap_top
+    rect metal1 [expr {$cx - 0.295}] [expr {$ring_foot - 0.1}] [expr {$cx + 0.295}] [expr {$y_res - $res_head}]
 }
 
 # ------------------------------------------------------------------------------

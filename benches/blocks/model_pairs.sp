@@ -72,6 +72,11 @@ xcode5  vdd acquire ngate core_en steered swing={swing} freq={freq} code=5 c_sec
 xcode10 vdd acquire ngate core_en steered swing={swing} freq={freq} code=10 c_sec={c_sec}
 xcode15 vdd acquire ngate core_en steered swing={swing} freq={freq} code=15 c_sec={c_sec}
 
+* KLU solves the same matrices as the default solver in about three quarters
+* of the time, with the same waveforms (README, Section 3). .noise
+* needs the default solver, so only transient decks set it.
+.options klu
+
 .control
 set num_threads=1
 

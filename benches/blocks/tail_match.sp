@@ -18,7 +18,7 @@ vsupply vdd 0 {vdd}
 iref    vdd ngate {iref}
 xmaster ngate ngate master 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2
 +       ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125
-xrmaster 0 master 0 sky130_fd_pr__res_high_po_2p85 L=6.66
+xrmaster 0 master 0 sky130_fd_pr__res_high_po_2p85 L=14.56
 
 * ------------------------------------------------------------------------------
 * Enable and tail nodes

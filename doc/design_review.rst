@@ -222,8 +222,8 @@ The drawn core of the third release was read and run as a design review, and the
 
 The common term of R13 is answered by a low-pass on the shared gate line. A 500 kohm res_high_po_0p35 joins the master unit to the line, whose own gate load of about 2.7 pF puts the corner near 120 kHz. Two bypasses close the resistor from power-down until about 50 ns after acquire falls, driven by core_en and acquire alone, so the line settles within its 75 ns and recovers from the code change at the end of acquisition before the filter takes over. The filter lowers the common noise at 1 MHz from 2.4e-7 to about 5.5e-8 per root hertz at every corner (doc/bias_dist.md, Section 5).
 
-For R27, opening the bypass moves the line by about 1 mV, about 0.4 % of the currents, and that step decays with the filter's time constant of about 1.3 us (scratch runs of benches/static_short.sp extended to 120 ns, doc/bias_dist.md). The wake rows still read their final figures 40 ns after ready, well inside that time constant, since a run long enough to see the filter settle would exceed 5 minutes of CPU. The remaining drift is bounded by the step instead. With the common slopes of the model bench (at most about 31 MHz per unit of ln I) it moves the frequency by at most 0.005 %, and it moves the amplitude by about 0.4 %, against the rows' 1 % and 10 %. This is an estimate from the step and the slopes, not a simulation of the settled filter.
+For R27, opening the bypass moves the line by about 1 mV, about 0.4 % of the currents, and that step decays with the filter's time constant of about 1.3 us (scratch runs of benches/static_short.sp extended to 120 ns, doc/bias_dist.md). The wake rows still read their final figures 40 ns after ready, well inside that time constant, since a run long enough to see the filter settle would exceed 5 minutes of CPU. The remaining drift is bounded by the step instead. With the common slopes of the model bench (at most about 71 MHz per unit of ln I, ff_hot, code 15, after the centre tap was damped) it moves the frequency by at most about 0.012 %, and it moves the amplitude by about 0.4 %, against the rows' 1 % and 10 %. This is an estimate from the step and the slopes, not a simulation of the settled filter.
 
 For R22, each code pin of tune_dac now has a 29 kohm series resistor and each switch gate net a MIM decoupling capacitor, which slows the code edges. A scratch deck at ff, 1.98 V, -40 C brought the worst DAC gate net from 2.12 to 2.03 V. The remaining excess is the supply itself, which the specification sets above the kit's 1.95 V rating (doc/device_voltages.md).
 
-The noise of r (R25's -104 dBc/Hz budget) is not yet met at ff_hot, code 15. At code 15, 73 % of it comes from the tail units and 20 % from the DAC units, 94 % of it flicker noise. Units of four times the gate area lowered it by about 4 dB but loaded the line to about 10 pF, which did not settle in the static benches' 15 ns before core_en at ss_cold (doc/failures.md, entry 31). The tails then need a faster master before their units grow, and the tail mirror a redraw.
+The noise of r (R25's -104 dBc/Hz budget) was not met at ff_hot, code 15, on the first cut of the 12 nH core: -101.8 dBc/Hz for the r term in the CI run at commit b00e887. At code 15, 73 % of it came from the tail units and 20 % from the DAC units, 94 % of it flicker noise. Units of four times the gate area lowered it by about 4 dB but loaded the line to about 10 pF, which did not settle in the static benches' 15 ns before core_en at ss_cold (doc/failures.md, entry 31). A degenerated unit's flicker reaches its current as 2 vn / (Vov + 2 I R), so the degeneration of every unit on the line was doubled instead, from about 0.18 to 0.36 V at tt, which adds no gate capacitance; the tail mirror was redrawn with the longer resistors. In `signoff sim signoff/enkwad.toml model --corner ff_hot` the r term at code 15 fell to -105.6 dBc/Hz and the sum to -102.3 dBc/Hz (doc/failures.md, entry 35), which meets R25's budget of every term at that corner.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The bias distribution (cell bias_dist) takes the 50 uA reference that the chip's bias generator sinks from the ibias pin and mirrors it four times into MN, the diode-connected master unit (nfet_01v8, W = 16 um, L = 0.5 um, over a res_high_po_2p85 of L = 6.66 um) that sets the gate line ngate for every tail, DAC and buffer unit. The cell is a schematic and is not drawn.
+The bias distribution (cell bias_dist) takes the 50 uA reference that the chip's bias generator sinks from the ibias pin and mirrors it four times into MN, the diode-connected master unit (nfet_01v8, W = 16 um, L = 0.5 um, over a res_high_po_2p85 of L = 14.56 um, about 1.8 kohm) that sets the gate line ngate for every tail, DAC and buffer unit. The cell is a schematic and is not drawn.
 
 The master's node nm reaches the gate line ngate through the filter resistor RF, a res_high_po_0p35 of L = 540 um (about 500 kohm). With the line's own load of about 2.7 pF in the macro (the gates of 12 tail units, 38 DAC units and 8 buffer sinks, and the routing estimate) the filter's corner lies near 120 kHz. It removes most of the noise that the reference sink, the mirrors and the master put on the line, which is common to the core and tuning currents and does not cancel in the frequency. Above the corner the line's noise is mostly RF's own thermal noise, sqrt(4kT/R) across the line's capacitance.
 

@@ -16,18 +16,20 @@ The crossings are listed below.
 
 ## 2. Results
 
-The figures below come from `make crossings` at commit 7e6a0db, on the 12 nH tank with the filtered gate line, with the gm pairs, tuning pairs and tail mirrors extracted and the other leaves as schematics. Every wake run gave ready at 174.06 ns (the late enable phase) and a lag of 90.16 to 91.03 degrees over the first ten periods after ready. Frequency and amplitude after ready were within 0.135 % and 0.352 % of their final values, both at ss_cold_rclow, code 15, where the tone below disturbed the start.
+The figures below come from `make crossings` at commit 603fc4c, on the 12 nH tank with the filtered gate line, the 80 ohm centre taps and the doubled degeneration of doc/failures.md, entry 35, with the gm pairs, tuning pairs and tail mirrors extracted and the other leaves as schematics. Every wake run gave ready at 174.06 ns (the late enable phase) and a lag of 90.18 to 91.03 degrees over the first ten periods after ready. Frequency and amplitude after ready were within 0.0098 % and 0.071 % of their final values, both at ss_cold_rclow.
 
 | Crossing | Code 0 (GHz) | Code 15 (GHz) | Smallest buffer amplitude (mV) | Largest other tone (dB down) |
 |---|---|---|---|---|
-| ff_lowv | 2.369 | 2.708 | 753.9 | 61.2 |
-| ff_cold | 2.388 | 2.789 | 782.9 | 58.6 |
-| ss_cold_rclow | 2.388 | 2.790 | 747.6 | 21.8 |
-| ss_hot_rclow | 2.375 | 2.695 | 769.5 | 58.9 |
-| ff_hot_rchigh | 2.234 | 2.539 | 734.4 | 58.7 |
+| ff_lowv | 2.368 | 2.716 | 706.9 | 61.6 |
+| ff_cold | 2.388 | 2.803 | 778.4 | 59.3 |
+| ss_cold_rclow | 2.387 | 2.803 | 697.5 | 59.4 |
+| ss_hot_rclow | 2.373 | 2.691 | 699.1 | 59.2 |
+| ff_hot_rchigh | 2.234 | 2.552 | 724.2 | 62.8 |
 | Limit | at most 2.38 | at least 2.50 | at least 400 | at least 30 |
 
-Code 0 is above its limit at ff_cold and ss_cold_rclow, by up to 0.35 %, where low capacitors meet a high supply or cold devices. The four locked corners hold it (2.371 GHz at ff_hot). The tone at ss_cold_rclow, code 15, was the 12 nH secondary's common-mode oscillation near 6.1 GHz, mixed with the carrier. The centre-tap resistors of tune_pair were lengthened to about 80 ohm (doc/failures.md, entry 34), and `signoff sim signoff/enkwad_checks.toml tone --corner ss_cold_rclow` at commit fb4bf7d then gave 2.388 and 2.782 GHz, 748.8 mV and every other tone at least 59.6 dB down. The other crossings and the wake runs were not repeated with the longer tap resistors.
+Code 0 is above its limit at ff_cold and ss_cold_rclow, by up to 0.32 %, where low capacitors meet a high supply or cold devices; the run ended SIGNOFF FAIL on that row alone. The four locked corners hold it (2.371 GHz at ff_hot). Code 0 is set by the tank and the floor current, which the doubled degeneration did not move, and pulling it under 2.38 GHz at these crossings would take code 15 under 2.50 GHz at ss_hot (doc/failures.md, entry 29).
+
+The run at commit 7e6a0db, before the centre-tap resistors of tune_pair were lengthened to about 80 ohm (doc/failures.md, entry 34), put a tone of the 12 nH secondary's common-mode oscillation near 6.1 GHz 21.8 dB under the carrier at ss_cold_rclow, code 15, with code 0 at 2.388 GHz at ff_cold and ss_cold_rclow. The run above shows every other tone at least 59.2 dB down.
 
 ## 3. Run on the 10 nH tank
 

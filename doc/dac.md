@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The tuning DAC (cell tune_dac) sets the tail current of the two tuning pairs from the static code tune3 to tune0. Each of its two matched outputs, outi and outq, sinks a floor of four units plus 1, 2, 4 and 8 code units for tune0 to tune3. A floor unit is the degenerated nfet of the tail mirrors (nfet_01v8, W = 16 um, L = 0.5 um, two fingers, over a res_high_po_2p85 of L = 6.66 um, 0.9 kohm), and a code unit is the same device scaled by 1.125 (W = 18 um over a res_high_po_2p85 of L = 5.78 um, 0.8 kohm). All units sit on the same gate line ngate, so the noise of the reference and of the mirrors is common to the core and tuning currents and cancels in their ratio. With the nominal unit of 200 uA, each output carries 0.8 mA at code 0 and 4.18 mA at code 15 in steps of 225 uA. The larger code units widen the band at its top end, which the drawn core needs at ss_hot (doc/failures.md, entry 20).
+The tuning DAC (cell tune_dac) sets the tail current of the two tuning pairs from the static code tune3 to tune0. Each of its two matched outputs, outi and outq, sinks a floor of four units plus 1, 2, 4 and 8 code units for tune0 to tune3. A floor unit is the degenerated nfet of the tail mirrors (nfet_01v8, W = 16 um, L = 0.5 um, two fingers, over a res_high_po_2p85 of L = 14.56 um, about 1.8 kohm and 0.36 V at tt), and a code unit is the same device scaled by about 1.125 (W = 18 um over a res_high_po_2p85 of L = 12.2 um, about 1.5 kohm). The code units' resistor is about 4 % shorter than the tail unit's resistance times 16/18, since at ss_hot the code units lose about 3 % of their current to headroom against the tail units and the band's top needs it there (doc/failures.md, entry 35). The resistors were 6.66 and 5.78 um (0.9 and 0.8 kohm) until their degeneration was doubled for the noise of r. All units sit on the same gate line ngate, so the noise of the reference and of the mirrors is common to the core and tuning currents and cancels in their ratio. With the nominal unit of 200 uA, each output is designed to carry 0.8 mA at code 0 and about 4.3 mA at code 15, in steps of about 233 uA. The larger code units widen the band at its top end, which the drawn core needs at ss_hot (doc/failures.md, entry 20).
 
 Every unit has its own switch pair. The output switch (W = 10 um, L = 0.15 um) connects the unit to its output when the unit is selected, and the dump switch (W = 4 um, L = 0.15 um) connects it to vdd otherwise, so the supply current does not change with the code. The floor units have output switches of the same size gated by core_en, so that every unit sees the same drop and the binary weights hold. The I and Q units are separate instances, to be drawn common centroid.
 

@@ -135,3 +135,7 @@ With the 12 nH tank and the filtered gate line, the model bench at ff_hot gave -
 ## 34. Second tone of the 12 nH secondary at low passives
 
 `make crossings` on the 12 nH tank (commit 7e6a0db) put a 3.33 GHz tone 21.8 dB under the 2.79 GHz carrier at ss, 1.62 V, -40 C with low resistors and capacitors, code 15, against the 30 dB of single_tone_crossing. It is the secondaries' common-mode oscillation of entries 14 and 21, now near 6.1 GHz on the larger secondary, mixed with the carrier. The 50 ohm centre tap no longer damped it. Scratch runs of the band deck on that run's extracted netlists with the tap resistors lengthened gave 45.2 dB down at L = 4.5 um and 62.5 dB at L = 6.0 um, with code 15 at ss_hot at 2.509 and 2.511 GHz. The five tap resistors of tune_pair are now 6.0 um long, about 80 ohm, drawn and extracted: `signoff sim signoff/enkwad_checks.toml tone --corner ss_cold_rclow` at commit fb4bf7d gives 59.6 dB, and the band bench at ss_hot gives 2.5111 GHz at code 15.
+
+## 35. Phase noise at ff_hot after the centre tap was damped
+
+The CI run at commit b00e887 gave -99.93 dBc/Hz at ff_hot, code 15, over the specification's -100 (tank -105.7, r -101.8, common -110.8 dBc/Hz). The r term was set by the tail and DAC units' own noise: each unit of 16/0.5 um at 200 uA had only about 0.18 V on its 0.9 kohm degeneration, so the relative current noise of its flicker, 2 vn / (Vov + 2 I R), and of the resistor, sqrt(4kT/R) / I, was large, and larger units load the gate line (entry 31). The degeneration of every unit on the line (master, tail units, DAC floor units, buffer sinks) was doubled to 14.56 um of res_high_po_2p85, about 1.8 kohm and 0.36 V at tt, which adds no gate capacitance, and the tail mirror was redrawn with the longer resistors (layout/tail_mirror.tcl; DRC, LVS and tail_mismatch pass in `signoff run signoff/tail_mirror.toml`, 0.59 % against 1.00 % before). With the code units at 12.80 um (the tail unit's resistance times 16/18), `signoff sim signoff/enkwad.toml model` gave -102.28 dBc/Hz at ff_hot (tank -106.14, r -105.61, common -111.32; r noise at code 15 17.2 against 26.7 per root hertz times 1e-9), -105.39 at ss_hot and -106.16 at ss_cold, with extracted gm pairs, tuning pairs and tail mirrors. The larger drop left less headroom for the code units at ss_hot: code 15 fell to 2.5036 GHz there (band bench), since r at code 15 fell by 2.7 % and both currents by about 8 %, the master's pfet legs losing current to the higher gate line. The code units were shortened to 12.2 um, about 4 % under the scaled value, which put code 15 at ss_hot at 2.5084 GHz and the largest step at tt at 27.45 MHz (band and steps benches on the same netlists); code 0 at ff_hot stayed at 2.3706 GHz, since the floor units were not changed.

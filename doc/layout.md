@@ -4,13 +4,13 @@
 
 The gm pairs, tuning pairs and tail mirrors are drawn as common-centroid cells with dummies by short Magic Tcl scripts in layout/, one leaf a script. `make layout` runs each script in Magic and writes build/layout/CELL.gds, so no GDS is committed. Every drawn leaf is checked by its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC deck and Magic's full rules, netgen LVS against the xschem netlist, capacitance-only extraction, and one row on the leaf alone. signoff/enkwad.toml names the layout of each drawn leaf, so the macro's rows simulate its extracted netlist. The transformers stay SPICE models, and the routing between the leaves stays an estimate in netlist/enkwad_core.spice.
 
-The table below gives the drawn leaves, with the area, the extracted wiring capacitance and the row's figure from the signoff runs of signoff/CELL.toml in the clean-clone CI run at commit 01c3448 (extracted layout), and the size of the GDS that `make layout` wrote there.
+The table below gives the drawn leaves, with the area and the extracted wiring capacitance from the signoff runs of signoff/CELL.toml (extracted layout): gm_pair and tune_pair from the clean-clone CI run at commit 01c3448, tail_mirror from `signoff run signoff/tail_mirror.toml` on its redrawn cell (Section 4).
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF) | Row of its own configuration |
 |---|---|---|---|---|
 | gm_pair | 7.13 x 18.37 | 131.0 | 40.9 | startup_gm |
 | tune_pair | 44.11 x 45.19 | 1993.3 | 90.4 | steered_fundamental |
-| tail_mirror | 49.55 x 34.0 | 1684.7 | 102.6 | tail_mismatch |
+| tail_mirror | 49.55 x 41.9 | 2076.1 | 102.7 | tail_mismatch |
 
 ## 2. gm_pair
 
@@ -30,9 +30,9 @@ The taps under the switch and under the dummies of the gate, bias and damping re
 
 ## 4. tail_mirror
 
-The tail mirror is three rows inside a substrate-tap ring. The fourteen 2.85 x 6.66 um degeneration resistors lie at the bottom, the fourteen 16/0.5 units above them behind a tap row, and the two enable switches, mirrored about the centre line, at the top behind a second tap row. Units and resistors follow one order, D I Q Q I I Q Q I I Q Q I D, at a 3.35 um pitch set by the resistors, so the I and Q groups share their centroid in the middle of the row and each unit's source drops straight onto its own resistor. The dummy unit and resistor at each end have every terminal on vss. The drains collect on the sumi and sumq buses on metal2 and rise on metal3 to the switches, which bring taili and tailq out on 3 um metal3 at the top edge.
+The tail mirror is three rows inside a substrate-tap ring. The fourteen 2.85 x 14.56 um degeneration resistors lie at the bottom, the fourteen 16/0.5 units above them behind a tap row, and the two enable switches, mirrored about the centre line, at the top behind a second tap row. Units and resistors follow one order, D I Q Q I I Q Q I I Q Q I D, at a 3.35 um pitch set by the resistors, so the I and Q groups share their centroid in the middle of the row and each unit's source drops straight onto its own resistor. The dummy unit and resistor at each end have every terminal on vss. The drains collect on the sumi and sumq buses on metal2 and rise on metal3 to the switches, which bring taili and tailq out on 3 um metal3 at the top edge.
 
-The degeneration resistors were 0.69 um wide and 0.8 um long in the first cut, and their heads set an I to Q tail mismatch of 4.3 % (three sigma) against the 2.3 % that the quadrature budget leaves to the tails. They are now 2.85 um wide and 6.66 um long, the same 0.9 kohm (1.01 % in the CI run above), in every unit of the gate line (tail mirror, DAC, bias master and buffer sinks), so the ratios of the currents are unchanged.
+The degeneration resistors were 0.69 um wide and 0.8 um long in the first cut, and their heads set an I to Q tail mismatch of 4.3 % (three sigma) against the 2.3 % that the quadrature budget leaves to the tails. They became 2.85 um wide and 6.66 um long, the same 0.9 kohm (1.01 % in the CI run above), in every unit of the gate line (tail mirror, DAC, bias master and buffer sinks), so the ratios of the currents were unchanged. For the noise of r the resistors were then lengthened to 14.56 um, about 1.8 kohm, in every unit of the gate line (doc/failures.md, entry 35). layout/tail_mirror.tcl takes the length as res_l and moves the unit and switch rows up with it, so the cell grew from 34.0 to 41.9 um in height; `signoff run signoff/tail_mirror.toml` on that cell passed DRC and LVS with tail_mismatch at 0.59 % (area 2076.1 um2).
 
 ## 5. Taps
 

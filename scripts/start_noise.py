@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 DENSITY   = 14.8e-12   # A/rtHz, own noise of one tank in acquire (make tank-noise)
-SPACING   = 10e-12     # s between draws
+SPACING   = 20e-12     # s between draws, about 18 to a period at 2.8 GHz
 SPAN      = 20e-9      # s of noise from t_start
 SEEDS     = (1, 2)     # I tank, Q tank
 OUTPUT    = Path(__file__).resolve().parent.parent / "benches" / "start_noise.spice"

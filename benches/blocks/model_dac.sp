@@ -104,7 +104,8 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 * A failed operating point falls back to a transient one without an error,
-* so every current is checked against its range
+* so every current is checked against its range. The ranges only catch such
+* a false point, as in model_match.sp.
 op
 * The chains differ only in their code, so the core figures of chain 0
 * stand for all four
@@ -113,7 +114,7 @@ let sane  = (icore gt 0.5m) and (icore lt 2m)
 echo "icore_a = $&icore"
 foreach code 0 5 10 15
   let itune = v(sense{$code})
-  let sane  = sane and (itune gt 0.3m) and (itune lt 8m)
+  let sane  = sane and (itune gt 0.3m) and (itune lt 12m)
   echo "itune{$code}_a = $&itune"
 end
 let poly_ohm = v(poly) / 1u

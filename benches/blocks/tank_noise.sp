@@ -157,7 +157,7 @@ let tank_in_coupled_pa_rthz = 1e12 * sqrt(sq_q) / $tank_z_ohm
 let tank_in_rest_pa_rthz    = 1e12 * sqrt(rest_sq) / $tank_z_ohm
 let tank_in_total_pa_rthz   = 1e12 * onoise_spectrum / $tank_z_ohm
 let poly_share_pct          = 100 * poly_i / sq_i
-let sigma_ua                = 1e6 * 1e-12 * tank_in_pa_rthz / sqrt(2 * 10p)
+let sigma_ua                = 1e6 * 1e-12 * tank_in_pa_rthz / sqrt(2 * 20p)
 set tank_in_pa_rthz         = $&tank_in_pa_rthz
 set tank_in_coupled_pa_rthz = $&tank_in_coupled_pa_rthz
 set tank_in_rest_pa_rthz    = $&tank_in_rest_pa_rthz

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The oscillator starts from the noise of its own devices, but transient analysis has no device noise. Each tank of the transient benches is therefore driven by a seeded Gaussian current across its nodes, with a new draw every 10 ps and linear interpolation between draws. A draw sigma of in / sqrt(2 * 10 ps) gives the one-sided density in. The I and Q tanks have independent seeds, so the density of one tank holds only the noise of that tank's own devices.
+The oscillator starts from the noise of its own devices, but transient analysis has no device noise. Each tank of the transient benches is therefore driven by a seeded Gaussian current across its nodes, with a new draw every 20 ps and linear interpolation between draws. A draw sigma of in / sqrt(2 * 20 ps) gives the one-sided density in; the interpolation's sinc squared response is 0.99 at 2.8 GHz. Draws were 10 ps apart until each breakpoint of the sources cost ngspice about five steps: on one 58 ns run of benches/static_short.sp at ff_hot, code 15 (scratch copy of the quad bench's deck on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078), 20 ps draws took 33.6 s of CPU against 40.5 s and 14634 time points against 17634, and moved the frequency by 1.2 kHz and the lag by 0.0001 degrees. The I and Q tanks have independent seeds, so the density of one tank holds only the noise of that tank's own devices.
 
 ## 2. Method
 
@@ -25,7 +25,7 @@ The figures below were printed by `make tank-noise` (schematic, tt) and by a cop
 | All noise referred to tank I | tank_in_total_pa_rthz | 26.4 pA/rtHz | 28.7 pA/rtHz |
 | Share of the tuning-pair gate network resistors | poly_share_pct | 27.2 % | 28.1 % |
 | Poly resistor noise over sqrt(4kT/R) | poly_noise_ratio | 1.000 | 1.000 |
-| Draw sigma for 10 ps draws | sigma_ua | 3.21 uA | 3.30 uA |
+| Draw sigma for 10 ps draws (the deck now prints it for 20 ps draws, 1/sqrt(2) of this) | sigma_ua | 3.21 uA | 3.30 uA |
 
 The own density replaces the earlier estimate of 6 pA/rtHz, which counted only 4kTG with a noise factor of 2. In a scratch copy of the deck swept from 2.2 to 2.8 GHz at code 8, with the earlier gate network of the tuning pairs, it stayed between 15.0 and 16.1 pA/rtHz, so a white source is a fair model. The total across ip and in would count tank Q's noise twice and is not used for the seeds. The transient benches inject the noise from 5 ns before core_en for 20 ns, so most of it falls within acquire, and the acquire figure applies.
 

@@ -41,7 +41,7 @@ The datasheet (doc/datasheet.md) describes the macro, its ports and operating co
 | crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and ss_cold_rclow; a 21.8 dB tone at ss_cold_rclow, now 59.6 dB down with the longer centre taps | five crossings | extracted | make crossings at 7e6a0db, tone rerun at fb4bf7d (doc/crossings.md) | code 0 not met at two crossings |
 | device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 7e6a0db | not met, pending |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). The DAC floor fault cannot be judged while phase_noise misses without it, so it stands in signoff/pending; with the fault the model bench gives -96.21 dBc/Hz at ff_hot (doc/model.md, Section 6). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit 9818593, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). The DAC floor fault cannot be judged while phase_noise misses without it, so it stands in signoff/pending; with the fault the model bench gives -96.21 dBc/Hz at ff_hot (doc/model.md, Section 6). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit d47cb7c, extracted).
 
 ![band](doc/plots/band.png)
 

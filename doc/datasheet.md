@@ -88,7 +88,7 @@ Three planted faults are caught in CI: the tuning pairs wired with the wrong pol
 
 The main curves are shown below. Each is drawn by a committed script from the run named under it.
 
-Frequency and step against code at the four corners, from the steps bench at each corner (`make band-plot` on the circuits of commit 9818593, extracted). Dashed lines mark the limits of code 0, code 15 and the step.
+Frequency and step against code at the four corners, from the steps bench at each corner (`make band-plot` on the circuits of commit d47cb7c, extracted). Dashed lines mark the limits of code 0, code 15 and the step.
 
 ![band](plots/band.png)
 

@@ -51,3 +51,21 @@ After bias_dist's input was rebuilt (doc/bias_dist.md), `make device-voltages` w
 | Devices over 1.95 V | 134 | 134 | 0 |
 
 The tank-side devices stay at least 0.15 V under the kit's 1.95 V although the 12 nH tank swings about 18 % more. The slowed code edges bring the DAC's code inverters from 2.08 V to at most 2.01 V, 0.03 V over the supply. The peaks of 2.014 and 2.032 V in xdac are the dump switches, whose sources dip about 0.05 V under vss when a unit is steered. The kit buffers that drive the switches overshoot the 1.98 V supply by up to 0.06 V on their edges. Every one of the 134 devices spans the whole supply, so at 1.98 V it is over 1.95 V before any overshoot, and the row stays open as device_voltages. No junction is forward-biased by more than 0.23 V, under the row's 0.3 V. At ss_cold the code buffers reach 1.85 V across their devices, 0.23 V beyond the 1.62 V supply, on the edges into the DAC's new series resistors and decoupling capacitors. That is under the rating, and its cause was not examined further.
+
+## 5. Rerun with the damped centre tap and the doubled degeneration
+
+`make device-voltages` was run again on the circuits of commit d47cb7c: the 80 ohm centre taps of tune_pair, the doubled degeneration of every gate-line unit with the redrawn tail mirror (doc/failures.md, entries 34 and 35), and start-up noise drawn every 20 ps, with the gm pairs, tuning pairs and tail mirrors extracted and the other leaves as schematics. The wake deck now runs on KLU; this bench keeps its own 5 ps step. The run ended SIGNOFF FAIL on both of its rows. The peak over the devices of each group is listed below.
+
+| Instance | ff_hot, 1.98 V, 85 C (V) | ff_cold, 1.98 V, -40 C (V) | ss_cold, 1.62 V, -40 C (V) |
+|---|---|---|---|
+| xgm_i, xgm_q | 1.281 | 1.306 | 1.225 |
+| xtune_i, xtune_q | 1.703 | 1.664 | 1.585 |
+| xbuf_i, xbuf_q | 1.795 | 1.625 | 1.310 |
+| xtail | 1.740 | 1.681 | 1.306 |
+| xdac | 2.014 | 2.032 | 1.678 |
+| xbias | 2.023 | 2.030 | 1.693 |
+| kit buffers of the digital inputs | 2.034 | 2.039 | 1.850 |
+| Largest junction forward bias | 0.120 | 0.155 | 0.313 |
+| Devices over a rating | 134 | 134 | 2 |
+
+The devices over 1.95 V are the same 134 as in Section 4, at the same peaks, set by the 1.98 V supply and the kit buffers' edges. New is a forward bias of 0.313 V, over the 0.3 V that the bench allows, on the drain and source junctions of the acquisition switch (x14 and x25) of the I tuning pair at ss_cold, code 15, during the start; the Q pair's switch reached 0.088 V in the same run. The switch bridges the lower plates of the gate capacitors, which are held at the tail level through 21 kohm and swing with the gates while acquire is high. The imbalance between the I and Q pairs points to the I tank's start from its own noise draw, and which of the three changes since Section 4 raised it from 0.230 V was not run down.

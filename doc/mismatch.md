@@ -6,6 +6,17 @@ The quadrature_error row of the specification holds the signed deviation from 90
 
 ## 2. Results
 
+The figures below come from `make mismatch-200` at commit d47cb7c, with the degeneration of every gate-line unit doubled and the tail mirror redrawn (doc/failures.md, entry 35), the gm pairs, tuning pairs and tail mirrors extracted from their layouts and the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics. signoff labels the run "schematic" for that reason, and ended SIGNOFF PASS. The 400 runs of the 58 ns deck took 1981 s of wall time on the 8 cores, partly shared with a `make device-voltages` run.
+
+| Code | Mean (deg) | Sigma (deg) | Mean less three sigma (deg) | Mean plus three sigma (deg) | Limit | Stretch |
+|---|---|---|---|---|---|---|
+| 0 | 0.96 | 0.148 | 0.52 | 1.41 | met | met |
+| 15 | 0.27 | 0.070 | 0.06 | 0.48 | met | met |
+
+With the longer degeneration resistors the spread at code 0 fell from 0.252 to 0.148 degrees against the 10 nH core below, as the tail mirror's own I to Q mismatch fell from 1.00 to 0.59 % (tail_mismatch, doc/layout.md, Section 4).
+
+### 2.1 On the 10 nH core
+
 The figures below come from `make mismatch-200` at commit 8bc6c06, with the gm pairs, tuning pairs and tail mirrors extracted from their layouts and the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics. signoff labels the run "schematic" for that reason. The 400 runs took 3090 s of wall time on the 8 cores.
 
 | Code | Mean (deg) | Sigma (deg) | Mean less three sigma (deg) | Mean plus three sigma (deg) | Limit | Stretch |

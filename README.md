@@ -10,38 +10,38 @@ Enkwad is a 2.4 GHz quadrature LC oscillator hard macro on SKY130 for a Doppler 
 
 ## 1. Results
 
-The datasheet (doc/datasheet.md) describes the macro, its ports and operating conditions, and gives the results below in its Section 4 with the main curves. The table gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit b00e887 (build/signoff/NAME for each configuration). signoff/enkwad_checks.toml (single_tone_crossing, forced_mode) passed in the same run. The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff labels it "schematic" or "configured", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+The datasheet (doc/datasheet.md) describes the macro, its ports and operating conditions, and gives the results below in its Section 4 with the main curves. The table gives every row of the specification and the project's own rows with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit 9c02425 (build/signoff/NAME for each configuration). signoff/enkwad_checks.toml (single_tone_crossing, forced_mode) passed in the same run. The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure (signoff labels it "schematic" or "configured", since four leaves are not drawn) and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| quadrature_typical | 86 to 94 deg | 90.30 deg | tt, code 8 | extracted | CI | met |
-| quadrature_corners | 86 to 94 deg | 90.29 to 90.33 deg | four corners, code 8 | extracted | CI | met |
-| code0_frequency | at most 2.38 GHz | 2.370 GHz | ff_hot (tt 2.311, ss_cold 2.248, ss_hot 2.238) | extracted | CI | met |
-| code15_frequency | at least 2.50 GHz | 2.511 GHz | ss_hot (tt 2.637, ss_cold 2.567, ff_hot 2.715) | extracted | CI | met |
-| code_step | at most 30 MHz | 26.68 MHz | tt | extracted | CI | met |
-| quadrature_error | -4 to 4 deg, mean and three sigma | 1.84 deg | tt, code 0, 30 samples (code 15: 0.49) | extracted | CI | met |
-| quadrature_error_stretch | -2 to 2 deg | 1.84 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
-| wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
-| ready_sequence | 45 to 135 deg | 90.25 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_frequency | at most 1 % | 0.0012 % | ss_hot, code 15 | extracted | CI | met |
-| ready_amplitude | at most 10 % | 0.033 % | tt, code 0 | extracted | CI | met |
-| buffer_amplitude | at least 400 mV | 666.3 mV | ss_cold | extracted | CI | met |
-| supply_current | at most 19 mA | 12.52 mA | tt, code 8 | extracted | CI | met |
+| quadrature_typical | 86 to 94 deg | 90.29 deg | tt, code 8 | extracted | CI | met |
+| quadrature_corners | 86 to 94 deg | 90.28 to 90.32 deg | four corners, code 8 | extracted | CI | met |
+| code0_frequency | at most 2.38 GHz | 2.371 GHz | ff_hot (tt 2.311, ss_cold 2.246, ss_hot 2.237) | extracted | CI | met |
+| code15_frequency | at least 2.50 GHz | 2.508 GHz | ss_hot (tt 2.644, ss_cold 2.578, ff_hot 2.722) | extracted | CI | met |
+| code_step | at most 30 MHz | 27.55 MHz | tt | extracted | CI | met |
+| quadrature_error | -4 to 4 deg, mean and three sigma | 1.39 deg | tt, code 0, 30 samples (code 15: 0.52) | extracted | CI | met |
+| quadrature_error_stretch | -2 to 2 deg | 1.39 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
+| wake_time | at most 200 ns | 174.07 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
+| ready_sequence | 45 to 135 deg | 90.24 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
+| ready_frequency | at most 1 % | 0.0026 % | ss_hot, code 0 | extracted | CI | met |
+| ready_amplitude | at most 10 % | 0.091 % | ss_cold, code 0 | extracted | CI | met |
+| buffer_amplitude | at least 400 mV | 582.0 mV | ss_hot | extracted | CI | met |
+| supply_current | at most 19 mA | 12.69 mA | tt, code 8 | extracted | CI | met |
 | powerdown_current | at most 5 uA | 0.472 uA | ff_hot | extracted | CI | met |
-| model_frequency | at most 2 % | 1.14 % | ss_cold (tt 0.76, ss_hot 0.50, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
-| phase_noise | at most -100 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 (tt -101.66, ss_cold -103.16, ss_hot -103.33), tank, r and common terms | model, from transistor .noise | CI | not met, pending |
-| phase_noise_stretch | at most -110 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
+| model_frequency | at most 2 % | 1.44 % | ss_cold (tt 0.75, ss_hot 0.58, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
+| phase_noise | at most -100 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 (tt -104.02, ss_cold -105.92, ss_hot -105.22), tank, r and common terms | model, from transistor .noise | CI | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
 | sequencer_bench | 0 failures | 0 | RTL in Icarus | RTL | CI | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus, enable low at power-up | RTL | CI | met |
 | flow_violations | 0 | 0 | routed, sky130hd | routed layout | CI | met |
 | flow_setup_slack | at least 0 ns | 0.970 ns | slow library, 5 % derate | routed layout | CI | met |
 | flow_hold_slack | at least 0 ns | 0.132 ns | fast library, 5 % derate | routed layout | CI | met |
-| single_tone (own) | at least 30 dB below the carrier | 60.0 dB | ff_hot, codes 0 and 15 at four corners | extracted | CI | met |
-| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06, 10 nH tank, not repeated | met on the earlier circuits |
-| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and ss_cold_rclow; a 21.8 dB tone at ss_cold_rclow, now 59.6 dB down with the longer centre taps | five crossings | extracted | make crossings at 7e6a0db, tone rerun at fb4bf7d (doc/crossings.md) | code 0 not met at two crossings |
-| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 7e6a0db | not met, pending |
+| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | ss_cold, codes 0 and 15 at four corners | extracted | CI | met |
+| quadrature_error, 200 samples | -4 to 4 deg | 1.41 deg | tt, code 0 (code 15: 0.48) | extracted | make mismatch-200 at d47cb7c (doc/mismatch.md) | met |
+| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and 2.387 GHz at ss_cold_rclow; every other tone at least 59.2 dB down | five crossings | extracted | make crossings at 603fc4c (doc/crossings.md) | code 0 not met at two crossings |
+| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V; 0.313 V forward bias on the I tuning pair's acquisition switch at ss_cold | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at d47cb7c (doc/device_voltages.md, Section 5) | not met, pending |
 
-DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). The DAC floor fault cannot be judged while phase_noise misses without it, so it stands in signoff/pending; with the fault the model bench gives -96.21 dBc/Hz at ff_hot (doc/model.md, Section 6). `signoff run --release` stops on the open items of signoff/pending (doc/datasheet.md, Section 10). The band against code at the four corners is below (`make band-plot` on the circuits of commit d47cb7c, extracted).
+DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and extraction pass for the three drawn leaves. The planted faults are tuning pairs of the wrong polarity (code15_frequency), the DAC's floor units without degeneration (phase_noise), ready one cycle early in the sequencer (sequencer_bench) and a dummy gate on a signal in gm_pair (its LVS). The faults check of the CI run caught all three planted faults of signoff/enkwad.toml; with the DAC floor fault the model bench gave -98.29 dBc/Hz at tt and -96.54 at ff_hot (doc/model.md, Section 6). signoff/enkwad.toml ended SIGNOFF PASS in that run, and every other configuration too. The items of signoff/pending are the project's own (doc/datasheet.md, Section 9). The band against code at the four corners is below (`make band-plot` on the circuits of commit d47cb7c, extracted).
 
 ![band](doc/plots/band.png)
 
@@ -70,17 +70,17 @@ Further make targets are listed below. Every one but make layout, which `make al
 
 ## 3. Runtime
 
-The `.ci/run` of Section 1 ran on a clean clone of commit b00e887 on this machine's 8 cores. It took 2812 s of wall time, over the 30 minute budget, of which signoff/enkwad.toml took 2132 s for the rows and 450 s for the planted faults. The model bench now runs a second macro run at each code for the common slope, and the faults check reruns it at the four corners. The longest single runs, a wake phase at ff_hot (357 s of CPU) and the macro at tt (356 s of wall time under full load), exceed 5 minutes, against 214 s before the gate-line filter and the DAC's decoupling were added. Both are open. The simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time.
+The `.ci/run` of Section 1 ran on a clean clone of commit 9c02425 on this machine's 8 cores, with an empty HOME, and exited 0 after 1334 s of wall time, within the 30 minute budget. signoff/enkwad.toml took 931 s for its rows and 284 s for its planted faults. The simulation times are listed below, as scripts/run_times.py printed them. Runs of benches/sweep.py and benches/model.py record their CPU time, and the decks give the wall time of each single-threaded ngspice run under full load, an upper bound of its CPU time. The longest single run is 115 s. The run at commit b00e887 took 2812 s, with runs of up to 357 s of CPU; the transient decks then used the default solver, the wake and macro benches a 5 ps step and the start-up noise a draw every 10 ps.
 
 | Bench | Runs | Total (s) | Longest run (s) | Time |
 |---|---|---|---|---|
-| macro | 4 | 1360 | 356 | wall |
-| band | 8 | 910 | 138 | CPU |
-| steps | 16 | 1361 | 110 | CPU |
-| quad | 60 | 4910 | 153 | wall |
-| wake | 16 | 5211 | 357 | CPU |
-| pdown | 1 | 14 | 14 | wall |
-| model | 118 | 4096 | 115 | CPU |
+| macro | 4 | 425 | 115 | wall |
+| band | 8 | 481 | 68 | CPU |
+| steps | 16 | 676 | 47 | CPU |
+| quad | 60 | 2705 | 75 | wall |
+| wake | 16 | 1556 | 109 | CPU |
+| pdown | 1 | 8 | 8 | wall |
+| model | 118 | 2020 | 56 | CPU |
 
 The band, steps, quad and model benches run at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10). The wake and macro benches read only times, lags, ratios and the supply current within one run, and run at 10 ps: on one wake run at ff_hot, code 0, late enable phase, 10 ps moved ready by 0.002 ns, the lag after ready by 0.002 degrees and the frequency error after ready from 0.0004 to 0.0007 %, and on one 58 ns static run at ff_hot, code 15, the lag by 0.002 degrees, while the frequency fell by 0.15 % (scratch copies of the decks on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078). Every transient deck sets `.options klu`: on that static run KLU gave the same frequency to 2e-13 and the same lag to 1e-9 degrees as the default solver, in 39.7 s of CPU against 50.8 s. The .noise decks keep the default solver, which .noise needs.
 

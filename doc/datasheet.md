@@ -46,41 +46,41 @@ Each output drives the mixer-gate load of netlist/mixer_load.spice, two nfet_01v
 
 ## 4. Results
 
-Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit b00e887 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
+Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit 9c02425 (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| quadrature_typical | 86 to 94 deg | 90.30 deg | tt, code 8 | extracted | CI | met |
-| quadrature_corners | 86 to 94 deg | 90.29 to 90.33 deg | four corners, code 8 | extracted | CI | met |
-| code0_frequency | at most 2.38 GHz | 2.370 GHz | ff_hot (tt 2.311, ss_cold 2.248, ss_hot 2.238) | extracted | CI | met |
-| code15_frequency | at least 2.50 GHz | 2.511 GHz | ss_hot (tt 2.637, ss_cold 2.567, ff_hot 2.715) | extracted | CI | met |
-| code_step | at most 30 MHz | 26.68 MHz | tt | extracted | CI | met |
-| quadrature_error | -4 to 4 deg, mean and three sigma | 1.84 deg | tt, code 0, 30 samples (code 15: 0.49) | extracted | CI | met |
-| quadrature_error_stretch | -2 to 2 deg | 1.84 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
-| wake_time | at most 200 ns | 174.06 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
-| ready_sequence | 45 to 135 deg | 90.25 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
-| ready_frequency | at most 1 % | 0.0012 % | ss_hot, code 15 | extracted | CI | met |
-| ready_amplitude | at most 10 % | 0.033 % | tt, code 0 | extracted | CI | met |
-| buffer_amplitude | at least 400 mV | 666.3 mV | ss_cold | extracted | CI | met |
-| supply_current | at most 19 mA | 12.52 mA | tt, code 8 | extracted | CI | met |
+| quadrature_typical | 86 to 94 deg | 90.29 deg | tt, code 8 | extracted | CI | met |
+| quadrature_corners | 86 to 94 deg | 90.28 to 90.32 deg | four corners, code 8 | extracted | CI | met |
+| code0_frequency | at most 2.38 GHz | 2.371 GHz | ff_hot (tt 2.311, ss_cold 2.246, ss_hot 2.237) | extracted | CI | met |
+| code15_frequency | at least 2.50 GHz | 2.508 GHz | ss_hot (tt 2.644, ss_cold 2.578, ff_hot 2.722) | extracted | CI | met |
+| code_step | at most 30 MHz | 27.55 MHz | tt | extracted | CI | met |
+| quadrature_error | -4 to 4 deg, mean and three sigma | 1.39 deg | tt, code 0, 30 samples (code 15: 0.52) | extracted | CI | met |
+| quadrature_error_stretch | -2 to 2 deg | 1.39 deg | tt, code 0, 30 samples | extracted | CI | stretch goal met |
+| wake_time | at most 200 ns | 174.07 ns | four corners, codes 0 and 15, enable 1 ns after a clock edge | extracted | CI | met |
+| ready_sequence | 45 to 135 deg | 90.24 to 90.98 deg | four corners, codes 0 and 15 | extracted | CI | met |
+| ready_frequency | at most 1 % | 0.0026 % | ss_hot, code 0 | extracted | CI | met |
+| ready_amplitude | at most 10 % | 0.091 % | ss_cold, code 0 | extracted | CI | met |
+| buffer_amplitude | at least 400 mV | 582.0 mV | ss_hot | extracted | CI | met |
+| supply_current | at most 19 mA | 12.69 mA | tt, code 8 | extracted | CI | met |
 | powerdown_current | at most 5 uA | 0.472 uA | ff_hot | extracted | CI | met |
-| model_frequency | at most 2 % | 1.14 % | ss_cold (tt 0.76, ss_hot 0.50, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
-| phase_noise | at most -100 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 (tt -101.66, ss_cold -103.16, ss_hot -103.33), tank, r and common terms | model, from transistor .noise | CI | not met, pending |
-| phase_noise_stretch | at most -110 dBc/Hz | -99.93 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
+| model_frequency | at most 2 % | 1.44 % | ss_cold (tt 0.75, ss_hot 0.58, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
+| phase_noise | at most -100 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 (tt -104.02, ss_cold -105.92, ss_hot -105.22), tank, r and common terms | model, from transistor .noise | CI | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
 | sequencer_bench | 0 failures | 0 | RTL in Icarus | RTL | CI | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus, enable low at power-up | RTL | CI | met |
 | flow_violations | 0 | 0 | routed, sky130hd | routed layout | CI | met |
 | flow_setup_slack | at least 0 ns | 0.970 ns | slow library, 5 % derate | routed layout | CI | met |
 | flow_hold_slack | at least 0 ns | 0.132 ns | fast library, 5 % derate | routed layout | CI | met |
-| single_tone (own) | at least 30 dB below the carrier | 60.0 dB | ff_hot, codes 0 and 15 at four corners | extracted | CI | met |
-| single_tone_crossing (own) | at least 30 dB below the carrier | 59.6 dB | ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
+| single_tone (own) | at least 30 dB below the carrier | 58.7 dB | ss_cold, codes 0 and 15 at four corners | extracted | CI | met |
+| single_tone_crossing (own) | at least 30 dB below the carrier | 59.3 dB | ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
 | forced_mode (own) | 0 wrong-mode starts | 0 | four corners and ss_cold_rclow, codes 0 and 15 | extracted | CI | met |
 | startup_gm (own, gm_pair) | at least 4.87 mS | 4.987 mS | ff_hot | drawn leaf | CI | met |
 | steered_fundamental (own, tune_pair) | at least 1.18 | 1.271 | ff_hot | drawn leaf | CI | met |
-| tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 1.00 % | tt, 30 samples | drawn leaf | CI | met |
-| quadrature_error, 200 samples | -4 to 4 deg | 1.93 deg | tt, code 0 | extracted | make mismatch-200 at 8bc6c06, 10 nH tank, not repeated | met on the earlier circuits |
-| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and ss_cold_rclow; a 21.8 dB tone at ss_cold_rclow, now 59.6 dB down with the longer centre taps | five crossings | extracted | make crossings at 7e6a0db, tone rerun at fb4bf7d (doc/crossings.md) | code 0 not met at two crossings |
-| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at 7e6a0db | not met, pending |
+| tail_mismatch (own, tail_mirror) | -2.3 to 2.3 %, mean and three sigma | 0.59 % | tt, 30 samples | drawn leaf | CI | met |
+| quadrature_error, 200 samples | -4 to 4 deg | 1.41 deg | tt, code 0 (code 15: 0.48) | extracted | make mismatch-200 at d47cb7c (doc/mismatch.md) | met |
+| crossings | rows of the band and wake benches | code 0 up to 2.388 GHz at ff_cold and 2.387 GHz at ss_cold_rclow; every other tone at least 59.2 dB down | five crossings | extracted | make crossings at 603fc4c (doc/crossings.md) | code 0 not met at two crossings |
+| device voltages | kit ratings | 2.04 V on 134 devices across the supply at 1.98 V; 0.313 V forward bias on the I tuning pair's acquisition switch at ss_cold | ff_hot, ff_cold, ss_cold | extracted | make device-voltages at d47cb7c (doc/device_voltages.md, Section 5) | not met, pending |
 
 Three planted faults are caught in CI: the tuning pairs wired with the wrong polarity (code15_frequency), the DAC's floor units without their degeneration (phase_noise, through the noise of r) and ready one cycle early in the sequencer (sequencer_bench). A fourth, a dummy gate tied to a signal in gm_pair, is caught by its LVS.
 
@@ -92,15 +92,15 @@ Frequency and step against code at the four corners, from the steps bench at eac
 
 ![band](plots/band.png)
 
-Quadrature error over the 30 mismatch samples of the quad row at codes 0 and 15, tt (`make run-plots` after the CI run, extracted).
+Quadrature error over the 30 mismatch samples of the quad row at codes 0 and 15, tt (`make run-plots` after the CI run at commit 9c02425, extracted).
 
 ![quadrature error](plots/quadrature_error.png)
 
-Wake-up at tt, code 0, with enable 1 ns after a clock edge, the later of the wake bench's two phases, and the outputs around ready (`make run-plots`, extracted).
+Wake-up at tt, code 0, with enable 1 ns after a clock edge, the later of the wake bench's two phases, and the outputs around ready (`make run-plots` after the CI run at commit 9c02425, extracted).
 
 ![wake-up](plots/wake.png)
 
-Phase noise against offset from the model at codes 0 and 15 at the four corners (`make run-plots`, model). The noise of r is held at its 1 MHz value, which the model measures at that offset only.
+Phase noise against offset from the model at codes 0 and 15 at the four corners (`make run-plots` after the CI run at commit 9c02425, model). The noise of r is held at its 1 MHz value, which the model measures at that offset only.
 
 ![phase noise](plots/phase_noise.png)
 
@@ -141,24 +141,24 @@ The model (enkwad/model.py, doc/model.md) implements three relations of An X-Ban
 
 | Corner | Code | Model (GHz) | Macro (GHz) | Error (%) | Phase noise at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | 0 | 2.3323 | 2.3309 | +0.06 | -111.6 |
-| tt | 5 | 2.4507 | 2.4536 | -0.12 | -106.3 |
-| tt | 10 | 2.5468 | 2.5611 | -0.56 | -103.8 |
-| tt | 15 | 2.6189 | 2.6395 | -0.78 | -102.4 |
-| ss_cold | 0 | 2.2639 | 2.2622 | +0.07 | -112.1 |
-| ss_cold | 5 | 2.3810 | 2.3836 | -0.11 | -107.1 |
-| ss_cold | 10 | 2.4714 | 2.4878 | -0.66 | -105.0 |
-| ss_cold | 15 | 2.5394 | 2.5650 | -1.00 | -103.5 |
-| ss_hot | 0 | 2.2567 | 2.2556 | +0.05 | -112.0 |
-| ss_hot | 5 | 2.3636 | 2.3685 | -0.21 | -107.6 |
-| ss_hot | 10 | 2.4422 | 2.4538 | -0.47 | -105.6 |
-| ss_hot | 15 | 2.5006 | 2.5116 | -0.44 | -103.3 |
-| ff_hot | 0 | 2.3998 | 2.3987 | +0.04 | -111.0 |
-| ff_hot | 5 | 2.5221 | 2.5241 | -0.08 | -105.3 |
-| ff_hot | 10 | 2.6269 | 2.6364 | -0.36 | -102.6 |
-| ff_hot | 15 | 2.7083 | 2.7194 | -0.41 | -101.0 |
+| tt | 0 | 2.3116 | 2.3111 | +0.02 | -114.6 |
+| tt | 5 | 2.4372 | 2.4425 | -0.22 | -109.1 |
+| tt | 10 | 2.5397 | 2.5589 | -0.75 | -106.3 |
+| tt | 15 | 2.6260 | 2.6435 | -0.66 | -104.0 |
+| ss_cold | 0 | 2.2477 | 2.2461 | +0.07 | -115.3 |
+| ss_cold | 5 | 2.3703 | 2.3773 | -0.29 | -110.4 |
+| ss_cold | 10 | 2.4649 | 2.4935 | -1.15 | -108.3 |
+| ss_cold | 15 | 2.5409 | 2.5780 | -1.44 | -105.9 |
+| ss_hot | 0 | 2.2376 | 2.2369 | +0.03 | -114.7 |
+| ss_hot | 5 | 2.3491 | 2.3572 | -0.34 | -110.2 |
+| ss_hot | 10 | 2.4312 | 2.4453 | -0.58 | -107.5 |
+| ss_hot | 15 | 2.4966 | 2.5079 | -0.45 | -105.2 |
+| ff_hot | 0 | 2.3730 | 2.3706 | +0.10 | -112.8 |
+| ff_hot | 5 | 2.5034 | 2.5056 | -0.09 | -107.7 |
+| ff_hot | 10 | 2.6172 | 2.6286 | -0.44 | -104.7 |
+| ff_hot | 15 | 2.7121 | 2.7222 | -0.37 | -102.0 |
 
-The phase noise is set at the top codes, where the coupling m = k r is largest and the noise of r moves the frequency most. The relative noise of r is about 2.6e-8 per root hertz at code 15 (tt). It comes from the tail and DAC units' own noise, since the shared gate line's noise cancels in r to within about 19 dB. The -110 dBc/Hz stretch goal is met at code 0 only.
+The phase noise is set at the top codes, where the coupling m = k r is largest and the noise of r moves the frequency most. The relative noise of r is about 1.5e-8 per root hertz at code 15 (tt), since the degeneration of every gate-line unit was doubled (doc/failures.md, entry 35). It comes from the tail and DAC units' own noise, since the shared gate line's noise cancels in r. At ff_hot, code 15, the tank, r and common terms are -105.96, -105.47 and -110.13 dBc/Hz (doc/model.md, Section 4.1). The -110 dBc/Hz stretch goal is met at codes 0 and 5 only.
 
 ## 9. Open items
 
@@ -166,17 +166,14 @@ The items below are not met or not built, and stand in signoff/pending.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| phase_noise | -99.93 dBc/Hz at ff_hot, code 15, limit -100 dBc/Hz (CI at b00e887) | the flicker noise of the tail and DAC units in r (r term -101.8 dBc/Hz); the common term is -110.8 dBc/Hz with the filtered gate line (doc/failures.md, entries 31, 33 and 34) |
-| dac_floor_degeneration fault | -96.21 dBc/Hz at ff_hot with the fault | its row misses without the fault too, so sign-off cannot judge it |
-| phase_noise_stretch | -99.93 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz | as phase_noise (model) |
-| device_voltages | 2.04 V on 134 devices across the supply at 1.98 V (make device-voltages on the circuits of commit 7e6a0db) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the devices that span it, and kit buffers overshoot it by up to 0.06 V on their edges (doc/device_voltages.md, Section 4) |
-| simulation_time | 2812 s for the whole CI run; longest run 357 s of CPU | over the 30 minute and 5 minute budgets (README, Section 3) |
+| stretch_phase_noise | -101.98 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz (CI at 9c02425) | the tank term alone is -105.96 dBc/Hz there and the r term -105.47 dBc/Hz (model) |
+| device_voltages | 2.04 V on 134 devices across the supply at 1.98 V; 0.313 V forward bias on the I tuning pair's acquisition switch at ss_cold (make device-voltages on the circuits of commit d47cb7c) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the devices that span it, and kit buffers overshoot it by up to 0.06 V on their edges; the forward bias during the start was not run down (doc/device_voltages.md, Section 5) |
 
 The following limits of the design and of its checks also apply.
 
 - The transformers are SPICE models outside the drawn core. bias_dist, tune_dac, sf_buffer and tank_cap are not drawn, and the routing between the leaves is an estimate, so the figures labelled extracted come from three extracted leaves.
-- Phase noise is a model estimate from transistor .noise at the operating point. It leaves out the tail's noise near twice the carrier and the tuning pairs' switching noise (doc/model.md, Section 7), and its margin at ff_hot, code 15, is 1.0 dB.
-- code0_frequency and code15_frequency are met on the 12 nH tank with margins of 0.4 % (2.370 GHz at ff_hot, 2.511 GHz at ss_hot, CI at b00e887), but code 0 is up to 2.388 GHz at the ff_cold and ss_cold_rclow crossings (doc/crossings.md).
+- Phase noise is a model estimate from transistor .noise at the operating point. It leaves out the tail's noise near twice the carrier and the tuning pairs' switching noise (doc/model.md, Section 7), and its margin at ff_hot, code 15, is 1.98 dB.
+- code0_frequency and code15_frequency are met on the 12 nH tank with margins of 0.39 and 0.34 % (2.371 GHz at ff_hot, 2.508 GHz at ss_hot, CI at 9c02425), but code 0 is up to 2.388 GHz at the ff_cold and ss_cold_rclow crossings (doc/crossings.md).
 - Enable must be low while vdd comes up (Section 2).
 
 ## 10. Release

@@ -4,12 +4,12 @@
 
 The gm pairs, tuning pairs and tail mirrors are drawn as common-centroid cells with dummies by short Magic Tcl scripts in layout/, one leaf a script. `make layout` runs each script in Magic and writes build/layout/CELL.gds, so no GDS is committed. Every drawn leaf is checked by its own configuration of kind analog (signoff/CELL.toml): the kit's KLayout DRC deck and Magic's full rules, netgen LVS against the xschem netlist, capacitance-only extraction, and one row on the leaf alone. signoff/enkwad.toml names the layout of each drawn leaf, so the macro's rows simulate its extracted netlist. The transformers stay SPICE models, and the routing between the leaves stays an estimate in netlist/enkwad_core.spice.
 
-The table below gives the drawn leaves, with the area and the extracted wiring capacitance from the signoff runs of signoff/CELL.toml (extracted layout): gm_pair and tune_pair from the clean-clone CI run at commit 01c3448, tail_mirror from `signoff run signoff/tail_mirror.toml` on its redrawn cell (Section 4).
+The table below gives the drawn leaves, with the area and the extracted wiring capacitance from the signoff runs of signoff/CELL.toml in the clean-clone CI run at commit 9c02425 (extracted layout), and the size of the GDS that `make layout` wrote there.
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF) | Row of its own configuration |
 |---|---|---|---|---|
 | gm_pair | 7.13 x 18.37 | 131.0 | 40.9 | startup_gm |
-| tune_pair | 44.11 x 45.19 | 1993.3 | 90.4 | steered_fundamental |
+| tune_pair | 44.11 x 47.99 | 2116.8 | 93.1 | steered_fundamental |
 | tail_mirror | 49.55 x 41.9 | 2076.1 | 102.7 | tail_mismatch |
 
 ## 2. gm_pair
@@ -64,35 +64,35 @@ The port currents come from signoff/density/leaf_currents.toml, whose command be
 
 scripts/current_density.py then solves each net of each leaf as a resistive sheet on a grid set by the edges of its shapes (at most 0.2 um a cell), with the LEF's sheet and cut resistances. The port's current enters at its pin and leaves through the device terminals on the net, in this order of preference: source and drain contacts, resistor heads, MIM plates, gates. A source or drain strip takes a share in proportion to the gates beside it, and a device with every terminal on one net (a dummy) takes none. A net inside a leaf is fed where a device of a port's carrying kind joins it, with that port's current shared among such devices, so sumi and sumq take the tail current of their switch and each degeneration resistor a twelfth of vss. The worst wire figure is the largest current across any straight cut through a wire of one direction of flow, over the width of that cut, and the worst cut figure is the largest current of one contact or via. The currents at 2.7 GHz are scaled from the same resistive solution, so the wires' own capacitive currents are left out.
 
-The table below is the output of `make density` at commit 18a9794 (extracted leaves, ff_hot, code 15). Positions are in the cell's own um, and each percentage is of the LEF figure.
+The table below is the output of `make density` at commit 9c02425, with the tail mirror redrawn for its longer degeneration resistors (extracted leaves, ff_hot, code 15); it reported 0 figures over the LEF's limits. Positions are in the cell's own um, and each percentage is of the LEF figure.
 
 | Leaf | Net | DC (mA) | RMS (mA) | Worst DC wire | Worst RMS wire | Worst DC cut |
 |---|---|---|---|---|---|---|
-| gm_pair | n | 0.63 | 0.96 | 0.66 mA/um on met1 at (0.7, 1.2), 24 % | 1.01 mA/um on met1 at (0.7, 1.2), 17 % | 0.11 mA on via1 at (0.7, 1.1), 37 % |
-| gm_pair | p | 0.62 | 0.95 | 0.65 mA/um on met1 at (0.7, -2.8), 23 % | 1.00 mA/um on met1 at (0.7, -2.8), 16 % | 0.11 mA on via1 at (0.7, -2.6), 36 % |
-| gm_pair | tail | 1.24 | 1.24 | 0.31 mA/um on met1 at (0.0, 4.2), 11 % | 0.31 mA/um on met1 at (0.0, 4.2), 5 % | 0.06 mA on via1 at (0.0, 4.1), 22 % |
-| tail_mirror | inner, fed from vss (each of 12) | 0.21 | 0.21 | 0.45 mA/um on met1 at (8.9, 15.4), 16 % | 0.45 mA/um on met1 at (8.9, 15.4), 7 % | 0.00 mA on mcon at (5.5, 12.4), 1 % |
-| tail_mirror | inner, fed from tailq | 1.24 | 1.24 | 1.74 mA/um on met1 at (27.3, 28.0), 62 % | 1.74 mA/um on met1 at (27.3, 28.0), 29 % | 0.31 mA on via2 at (27.1, 21.1), 65 % |
-| tail_mirror | inner, fed from taili | 1.24 | 1.24 | 1.74 mA/um on met1 at (22.3, 28.0), 62 % | 1.74 mA/um on met1 at (22.3, 28.0), 29 % | 0.31 mA on via2 at (22.1, 17.8), 65 % |
-| tail_mirror | taili | 1.24 | 1.24 | 1.26 mA/um on met1 at (22.8, 28.5), 45 % | 1.26 mA/um on met1 at (22.8, 28.5), 21 % | 0.10 mA on via1 at (22.8, 28.8), 35 % |
-| tail_mirror | tailq | 1.24 | 1.24 | 1.26 mA/um on met1 at (27.8, 28.5), 45 % | 1.26 mA/um on met1 at (27.8, 28.5), 21 % | 0.10 mA on via1 at (27.8, 28.8), 35 % |
-| tail_mirror | vss | 2.47 | 2.47 | 0.61 mA/um on met1 at (23.8, 1.0), 22 % | 0.61 mA/um on met1 at (23.8, 1.0), 10 % | 0.00 mA on mcon at (35.6, 3.4), 1 % |
-| tail_mirror | ngate | 0.00 | 0.02 | 0.00 mA/um on met2 at (0.6, 23.6), 0 % | 0.04 mA/um on met2 at (0.6, 23.6), 1 % | 0.00 mA on via1 at (6.0, 23.7), 0 % |
-| tail_mirror | core_en | 0.00 | 0.02 | 0.00 mA/um on met2 at (24.8, 29.1), 0 % | 0.03 mA/um on met2 at (24.8, 29.1), 1 % | 0.00 mA on via1 at (24.8, 28.7), 0 % |
-| tune_pair | tail | 4.29 | 4.34 | 2.33 mA/um on met2 at (0.0, 13.8), 83 % | 2.36 mA/um on met2 at (0.0, 13.8), 39 % | 0.43 mA on via3 at (0.0, -0.7), 89 % |
-| tune_pair | sp | 2.16 | 2.80 | 1.56 mA/um on met2 at (0.6, 3.4), 56 % | 2.02 mA/um on met2 at (0.6, 3.4), 33 % | 0.21 mA on via2 at (0.6, 3.5), 43 % |
-| tune_pair | sn | 2.13 | 2.78 | 1.53 mA/um on met2 at (-0.6, 2.6), 55 % | 2.01 mA/um on met2 at (-0.6, 2.6), 33 % | 0.20 mA on via2 at (-0.6, 2.6), 42 % |
-| tune_pair | tap | 4.28 | 4.29 | 0.96 mA/um on met1 at (-1.0, 33.9), 34 % | 0.96 mA/um on met1 at (-1.0, 33.9), 16 % | 0.01 mA on mcon at (-0.2, 33.7), 3 % |
-| tune_pair | vdd | 4.28 | 4.29 | 0.75 mA/um on met1 at (-1.0, 39.4), 27 % | 0.75 mA/um on met1 at (-1.0, 39.4), 12 % | 0.01 mA on mcon at (-0.2, 40.0), 3 % |
-| tune_pair | drive_n | 0.00 | 0.36 | 0.01 mA/um on met1 at (21.6, 23.7), 0 % | 0.89 mA/um on met1 at (21.6, 23.7), 15 % | 0.00 mA on mcon at (5.5, 22.3), 0 % |
-| tune_pair | inner, fed from drive_n | 0.00 | 0.36 | 0.01 mA/um on met1 at (1.0, 7.3), 0 % | 0.79 mA/um on met1 at (1.1, 7.3), 13 % | 0.00 mA on via1 at (-0.8, 6.4), 1 % |
-| tune_pair | drive_p | 0.00 | 0.34 | 0.01 mA/um on met1 at (-16.0, 23.7), 0 % | 0.85 mA/um on met1 at (-16.0, 23.7), 14 % | 0.00 mA on mcon at (-5.5, 22.3), 0 % |
-| tune_pair | inner, fed from drive_p | 0.00 | 0.34 | 0.01 mA/um on met1 at (-3.9, 17.0), 0 % | 0.75 mA/um on met1 at (-3.9, 17.0), 12 % | 0.00 mA on via1 at (-5.8, 18.0), 0 % |
-| tune_pair | acquire | 0.00 | 0.01 | - | 0.02 mA/um on met2 at (-3.1, 31.9), 0 % | - |
+| gm_pair | n | 0.62 | 0.97 | 0.65 mA/um on met1 at (0.7, 1.2), 23 % | 1.02 mA/um on met1 at (0.7, 1.2), 17 % | 0.11 mA on via1 at (0.7, 1.1), 36 % |
+| gm_pair | p | 0.62 | 0.97 | 0.65 mA/um on met1 at (0.7, -2.8), 23 % | 1.02 mA/um on met1 at (0.7, -2.8), 17 % | 0.11 mA on via1 at (0.7, -2.6), 36 % |
+| gm_pair | tail | 1.22 | 1.23 | 0.30 mA/um on met1 at (0.0, 4.2), 11 % | 0.30 mA/um on met1 at (0.0, 4.2), 5 % | 0.06 mA on via1 at (0.0, 4.1), 22 % |
+| tail_mirror | inner, fed from vss (each of 12) | 0.20 | 0.20 | 0.44 mA/um on met1 at (19.0, 23.3), 16 % | 0.44 mA/um on met1 at (19.0, 23.3), 7 % | 0.00 mA on mcon at (18.9, 20.3), 1 % |
+| tail_mirror | inner, fed from taili | 1.22 | 1.23 | 1.72 mA/um on met1 at (22.3, 36.0), 62 % | 1.73 mA/um on met1 at (22.3, 36.0), 28 % | 0.31 mA on via2 at (22.1, 25.7), 64 % |
+| tail_mirror | inner, fed from tailq | 1.22 | 1.23 | 1.72 mA/um on met1 at (27.3, 36.0), 62 % | 1.73 mA/um on met1 at (27.3, 36.0), 28 % | 0.31 mA on via2 at (27.1, 29.0), 64 % |
+| tail_mirror | taili | 1.22 | 1.23 | 1.24 mA/um on met1 at (22.8, 36.4), 44 % | 1.25 mA/um on met1 at (22.8, 36.4), 20 % | 0.10 mA on via1 at (22.8, 36.7), 34 % |
+| tail_mirror | tailq | 1.22 | 1.23 | 1.25 mA/um on met1 at (27.8, 36.4), 44 % | 1.25 mA/um on met1 at (27.8, 36.4), 20 % | 0.10 mA on via1 at (27.8, 36.7), 34 % |
+| tail_mirror | vss | 2.45 | 2.45 | 0.61 mA/um on met1 at (23.6, 1.0), 22 % | 0.61 mA/um on met1 at (23.6, 1.0), 10 % | 0.00 mA on mcon at (35.6, 3.4), 1 % |
+| tail_mirror | ngate | 0.00 | 0.02 | 0.00 mA/um on met2 at (5.7, 31.6), 0 % | 0.05 mA/um on met2 at (5.7, 31.6), 1 % | 0.00 mA on via1 at (6.0, 31.6), 0 % |
+| tail_mirror | core_en | 0.00 | 0.03 | 0.00 mA/um on met2 at (24.8, 37.0), 0 % | 0.04 mA/um on met2 at (24.8, 37.0), 1 % | 0.00 mA on via1 at (24.8, 36.6), 0 % |
+| tune_pair | sp | 2.20 | 2.83 | 1.58 mA/um on met2 at (0.6, 3.4), 57 % | 2.04 mA/um on met2 at (0.6, 3.4), 33 % | 0.21 mA on via2 at (0.6, 3.5), 44 % |
+| tune_pair | tail | 4.36 | 4.43 | 2.37 mA/um on met2 at (0.0, 13.8), 85 % | 2.41 mA/um on met2 at (0.0, 13.8), 39 % | 0.44 mA on via3 at (0.0, -0.7), 91 % |
+| tune_pair | sn | 2.18 | 2.82 | 1.57 mA/um on met2 at (-0.6, 2.6), 56 % | 2.03 mA/um on met2 at (-0.6, 2.6), 33 % | 0.21 mA on via2 at (-0.6, 2.6), 43 % |
+| tune_pair | drive_n | 0.00 | 0.38 | 0.01 mA/um on met1 at (21.6, 23.7), 0 % | 0.96 mA/um on met1 at (21.6, 23.7), 16 % | 0.00 mA on mcon at (5.5, 22.3), 0 % |
+| tune_pair | inner, fed from drive_n | 0.00 | 0.38 | 0.01 mA/um on met1 at (1.0, 7.3), 0 % | 0.85 mA/um on met1 at (1.0, 7.3), 14 % | 0.00 mA on via1 at (-0.8, 6.4), 0 % |
+| tune_pair | drive_p | 0.00 | 0.37 | 0.01 mA/um on met1 at (-16.0, 23.7), 0 % | 0.92 mA/um on met1 at (-16.0, 23.7), 15 % | 0.00 mA on mcon at (-5.5, 22.3), 0 % |
+| tune_pair | inner, fed from drive_p | 0.00 | 0.37 | 0.01 mA/um on met1 at (-3.9, 17.0), 0 % | 0.82 mA/um on met1 at (-3.9, 16.9), 13 % | 0.00 mA on via1 at (-5.8, 18.0), 1 % |
+| tune_pair | tap | 4.36 | 4.36 | 0.98 mA/um on met1 at (-1.0, 33.9), 35 % | 0.98 mA/um on met1 at (-1.0, 33.9), 16 % | 0.01 mA on mcon at (-0.2, 33.7), 3 % |
+| tune_pair | vdd | 4.36 | 4.36 | 0.76 mA/um on met1 at (-1.0, 42.2), 27 % | 0.76 mA/um on met1 at (-1.0, 42.2), 12 % | 0.01 mA on mcon at (-0.2, 42.8), 3 % |
+| tune_pair | acquire | 0.00 | 0.01 | 0.00 mA/um on met2 at (-3.1, 31.9), 0 % | 0.03 mA/um on met2 at (-3.1, 31.9), 1 % | 0.00 mA on via1 at (-3.4, 28.2), 0 % |
 
 In tail_mirror the nets fed from taili and tailq are sumi and sumq, and those fed from vss are the twelve sources above their degeneration resistors. In tune_pair the nets fed from drive_p and drive_n are gate_p and gate_n.
 
-The tail of tune_pair is the worst net of the three leaves: 83 % of the DC figure on metal2 at the top of the middle source column, and 89 % of the via3 figure in the lower tail strap. Before the source columns ran into their straps on metal1 as well, the same net reached 3.57 mA/um on metal2, 128 % of the DC figure. The worst RMS figure is 39 % of it, on the same metal2. The vss nets of gm_pair and tune_pair carry no device current, and lag_p and lag_n of tune_pair, which carry only the lag capacitors' charge, have no feed that the script can size, so none of the four is tabled.
+The tail of tune_pair is the worst net of the three leaves: 85 % of the DC figure on metal2 at the top of the middle source column, and 91 % of the via3 figure in the lower tail strap, with 4.36 mA at code 15. Before the source columns ran into their straps on metal1 as well, the same net reached 3.57 mA/um on metal2, 128 % of the DC figure. The worst RMS figure is 39 % of its limit, on the same metal2. The vss nets of gm_pair and tune_pair carry no device current, and lag_p and lag_n of tune_pair, which carry only the lag capacitors' charge, have no feed that the script can size, so none of the four is tabled.
 
 ## 7. Planted layout fault
 

@@ -76,7 +76,25 @@ The -100 dBc/Hz row is met at every corner, with 0.8 dB to spare at ff_hot and c
 
 ### 4.1 On the 12 nH tank with the complete estimate
 
-The CI run at commit b00e887 (clean clone, drawn leaves extracted) gives the figures below at code 15, the worst code at every corner, in dBc/Hz. The tank term is equation 12 with F of the gm pair alone, r the noise of r and common the noise common to both currents.
+The CI run at commit 9c02425 (clean clone, drawn leaves extracted), with the degeneration of every gate-line unit doubled (doc/failures.md, entry 35), gives the figures below at code 15, the worst code at every corner, in dBc/Hz. The tank term is equation 12 with F of the gm pair alone, r the noise of r and common the noise common to both currents.
+
+| Corner | Tank | r | Common | Sum | f_err_pct |
+|---|---|---|---|---|---|
+| tt | -107.08 | -107.49 | -116.55 | -104.02 | 0.754 |
+| ss_cold | -108.48 | -109.44 | -139.20 | -105.92 | 1.439 |
+| ss_hot | -107.51 | -109.10 | -137.92 | -105.22 | 0.577 |
+| ff_hot | -105.96 | -105.47 | -110.13 | -101.98 | 0.435 |
+
+The sum meets the specification's -100 dBc/Hz and the budget's -101.2 dBc/Hz at every corner, and every term meets its budget (tank -106, r -104, common -109.5 dBc/Hz) except the tank term at ff_hot, 0.04 dB over. The relative noise of r at code 15 is 1.52e-8 per root hertz at tt and 1.72e-8 at ff_hot.
+
+The model's quadrature error at tt in the same run, beside the quad bench, is listed below in degrees.
+
+| Code | Model mean | Model three sigma | Model mean and three sigma | Quad bench mean | Quad bench three sigma | Quad bench mean and three sigma |
+|---|---|---|---|---|---|---|
+| 0 | 1.80 | 1.94 | 3.74 | 1.01 | 0.38 | 1.39 |
+| 15 | 0.36 | 0.08 | 0.44 | 0.28 | 0.24 | 0.52 |
+
+The first cut of the 12 nH core, before the degeneration was doubled, gave the figures below in the CI run at commit b00e887.
 
 | Corner | Tank | r | Common | Sum | f_err_pct |
 |---|---|---|---|---|---|

@@ -178,14 +178,4 @@ The following limits of the design and of its checks also apply.
 
 ## 10. Release
 
-`signoff run --release` was run on every configuration in signoff/ in the clean clone of commit 9818593, after its CI run. The results are listed below.
-
-| Configuration | Verdict | What stops it |
-|---|---|---|
-| signoff/enkwad.toml | SIGNOFF FAIL | code0_frequency, 2.399 GHz at ff_hot against at most 2.38 GHz |
-| signoff/enkwad_checks.toml | SIGNOFF PASS | |
-| signoff/gm_pair.toml | SIGNOFF PASS | |
-| signoff/tail_mirror.toml | SIGNOFF PASS | |
-| signoff/tune_pair.toml | SIGNOFF PASS | |
-
-With --release the pending list excuses nothing, so the one spec item that misses fails the spec check of signoff/enkwad.toml. Every other check of that configuration passed: 20 of 21 spec items, the lock, and the faults check with the three planted faults caught. signoff lets a measured, unmet row stand at a release only through its out_of_reach key, with the records of three attempts, and that key belongs to the row in the locked limits file, which the project copies unchanged. The release is therefore not cut. The project's own open items of Section 9 are not judged by signoff and did not stop the run.
+`signoff run signoff/enkwad.toml --release` was run in the clean clone of commit 9c02425, after its CI run, and ended SIGNOFF PASS: the lock, all 21 spec items (980 s) and the faults check with the three planted faults caught (276 s). With --release the pending list excuses nothing, and no item of this configuration needed it. The other configurations (enkwad_checks, gm_pair, tail_mirror and tune_pair) ended SIGNOFF PASS in that CI run with nothing pending; --release was not run on them. The project's own open items of Section 9 are not judged by signoff.

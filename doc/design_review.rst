@@ -226,4 +226,4 @@ For R27, opening the bypass moves the line by about 1 mV, about 0.4 % of the cur
 
 For R22, each code pin of tune_dac now has a 29 kohm series resistor and each switch gate net a MIM decoupling capacitor, which slows the code edges. A scratch deck at ff, 1.98 V, -40 C brought the worst DAC gate net from 2.12 to 2.03 V. The remaining excess is the supply itself, which the specification sets above the kit's 1.95 V rating (doc/device_voltages.md).
 
-The noise of r (R25's -104 dBc/Hz budget) was not met at ff_hot, code 15, on the first cut of the 12 nH core: -101.8 dBc/Hz for the r term in the CI run at commit b00e887. At code 15, 73 % of it came from the tail units and 20 % from the DAC units, 94 % of it flicker noise. Units of four times the gate area lowered it by about 4 dB but loaded the line to about 10 pF, which did not settle in the static benches' 15 ns before core_en at ss_cold (doc/failures.md, entry 31). A degenerated unit's flicker reaches its current as 2 vn / (Vov + 2 I R), so the degeneration of every unit on the line was doubled instead, from about 0.18 to 0.36 V at tt, which adds no gate capacitance; the tail mirror was redrawn with the longer resistors. In `signoff sim signoff/enkwad.toml model --corner ff_hot` the r term at code 15 fell to -105.6 dBc/Hz and the sum to -102.3 dBc/Hz (doc/failures.md, entry 35), which meets R25's budget of every term at that corner. In the CI run at commit 9c02425 the sum was -101.98 dBc/Hz at ff_hot, code 15 (tank -105.96, r -105.47, common -110.13 dBc/Hz), and every planted fault was caught.
+The noise of r (R25's -104 dBc/Hz budget) was not met at ff_hot, code 15, on the first cut of the 12 nH core: -101.8 dBc/Hz for the r term in the CI run at commit b00e887. At code 15, 73 % of it came from the tail units and 20 % from the DAC units, 94 % of it flicker noise. Units of four times the gate area lowered it by about 4 dB but loaded the line to about 10 pF, which did not settle in the static benches' 15 ns before core_en at ss_cold (doc/failures.md, entry 31). A degenerated unit's flicker reaches its current as 2 vn / (Vov + 2 I R), so the degeneration of every unit on the line was doubled instead, from about 0.18 to 0.36 V at tt, which adds no gate capacitance; the tail mirror was redrawn with the longer resistors. In `signoff sim signoff/enkwad.toml model --corner ff_hot` (model, drawn leaves extracted) the r term at code 15 fell to -105.6 dBc/Hz and the sum to -102.3 dBc/Hz (doc/failures.md, entry 35), which meets R25's budget of every term at that corner. In the CI run at commit 9c02425 the sum was -101.98 dBc/Hz at ff_hot, code 15 (tank -105.96, r -105.47, common -110.13 dBc/Hz), and every planted fault was caught.

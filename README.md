@@ -82,7 +82,7 @@ The `.ci/run` of Section 1 ran on a clean clone of commit 9c02425 on this machin
 | pdown | 1 | 8 | 8 | wall |
 | model | 118 | 2020 | 56 | CPU |
 
-The band, steps, quad and model benches run at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10). The wake and macro benches read only times, lags, ratios and the supply current within one run, and run at 10 ps: on one wake run at ff_hot, code 0, late enable phase, 10 ps moved ready by 0.002 ns, the lag after ready by 0.002 degrees and the frequency error after ready from 0.0004 to 0.0007 %, and on one 58 ns static run at ff_hot, code 15, the lag by 0.002 degrees, while the frequency fell by 0.15 % (scratch copies of the decks on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078). Every transient deck sets `.options klu`: on that static run KLU gave the same frequency to 2e-13 and the same lag to 1e-9 degrees as the default solver, in 39.7 s of CPU against 50.8 s. The .noise decks keep the default solver, which .noise needs.
+The band, steps, quad and model benches run at a 5 ps time step, the largest whose frequency agrees with a 5 ps run to 0.1 MHz (doc/failures.md, entry 10). The wake and macro benches read only times, lags, ratios and the supply current within one run, and run at 10 ps: on one wake run at ff_hot, code 0, late enable phase, 10 ps moved ready by 0.002 ns, the lag after ready by 0.002 degrees and the frequency error after ready from 0.0004 to 0.0007 %, on one 58 ns static run at ff_hot, code 15, the lag by 0.002 degrees, while the frequency fell by 0.15 %, and on the macro bench's run at tt from the CI run at commit c530d0b, rerun at 5 ps, the lag by 0.001 degrees and the supply current from 12.688 to 12.691 mA (scratch copies of the decks on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078, drawn leaves extracted). Every transient deck sets `.options klu`: on that static run KLU gave the same frequency to 2e-13 and the same lag to 1e-9 degrees as the default solver, in 39.7 s of CPU against 50.8 s. The .noise decks keep the default solver, which .noise needs.
 
 ## 4. Documents
 

@@ -168,6 +168,7 @@ The items below are not met or not built, and stand in signoff/pending.
 |---|---|---|
 | stretch_phase_noise | -101.98 dBc/Hz at ff_hot, code 15, goal -110 dBc/Hz (CI at 9c02425) | the tank term alone is -105.96 dBc/Hz there and the r term -105.47 dBc/Hz (model) |
 | device_voltages | 2.04 V on 134 devices across the supply at 1.98 V; 0.313 V forward bias on the I tuning pair's acquisition switch at ss_cold (make device-voltages on the circuits of commit d47cb7c) | the specification's 1.98 V supply exceeds the kit's 1.95 V rating of the devices that span it, and kit buffers overshoot it by up to 0.06 V on their edges; the forward bias during the start was not run down (doc/device_voltages.md, Section 5) |
+| crossing_code0_frequency | 2.388 GHz at ff_cold and 2.387 GHz at ss_cold_rclow against at most 2.38 GHz (make crossings at 603fc4c, extracted) | crossings of the specification's ranges outside the four locked corners; tank_cap cannot lower code 0 there and keep code 15 at ss_hot (doc/crossings.md) |
 
 The following limits of the design and of its checks also apply.
 

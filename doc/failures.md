@@ -143,3 +143,7 @@ The CI run at commit b00e887 gave -99.93 dBc/Hz at ff_hot, code 15, over the spe
 ## 36. The planted DAC floor fault stopped the model bench at tt
 
 In the clean-clone CI run at commit 41940c9 every row of signoff/enkwad.toml was met, but the faults check failed on dac_floor_degeneration: the planted copy gave -96.54 dBc/Hz at ff_hot, -100.98 at ss_cold and -101.95 at ss_hot, while at tt one mismatch sample of benches/blocks/model_match.sp carried 8.02 mA of tuning current at code 15 and failed the bench's operating-point guard of 8 mA, so the row had no value at tt and sign-off could not judge it. With the degeneration doubled, the undegenerated floor units sit under a gate line 0.18 V higher than before and sink about twice the current, on a valid operating point. The guard exists only to catch the false operating point into which a failed .op falls, so its bound on the tuning current was raised to 12 mA, about three times the 4.3 mA of code 15, in model_match.sp and model_dac.sp alike.
+
+## 37. Forward bias on the tuning pair's acquisition switch at ss_cold
+
+`make device-voltages` at commit d47cb7c put 0.313 V of forward bias on the drain and source junctions of the I tuning pair's acquisition switch (x14 and x25 of xtune_i) at ss_cold, code 15, during the start, over the bench's 0.3 V; the run at commit 7e6a0db gave at most 0.230 V, and the Q pair's switch reached 0.088 V in the same run. The switch bridges the lower plates of the gate capacitors, which swing with the gates while acquire is high. Between the two runs the centre taps were damped, the degeneration doubled and the start-up noise redrawn, and which of them raised the peak was not run down, so there is no fix yet; it stands in signoff/pending under device_voltages (doc/device_voltages.md, Section 5).

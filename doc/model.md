@@ -129,7 +129,7 @@ Each 58 ns run took 40.5 to 46.6 s of CPU in the runs of Section 4, four at a ti
 
 ## 6. Planted fault
 
-tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. Sign-off plants it, rebuilds the cell netlists with make cells and expects spec:phase_noise to fail. In `signoff run signoff/enkwad.toml --only faults` at commit a20c9e4 the planted copy gave the phase noise below, while the model still followed the macro within 0.84 %. That run was stopped during its clean baseline of the whole specification. The faults check of the CI run at commit 9818593 passed with every planted fault caught (3 of 3). With the filtered gate line the fault moves the phase noise less, since the line's noise that it lets into r is four times lower. `signoff sim signoff/enkwad.toml model` on a planted copy of the circuits of commit fb4bf7d gave -101.02 dBc/Hz at ss_hot, which the row does not catch, and -96.21 dBc/Hz at ff_hot (code 15: r -99.3, common -101.0 dBc/Hz), which it does, so the fault is still caught at one corner. With the degeneration of every unit doubled (doc/failures.md, entry 35), the undegenerated floor sinks 4.35 mA instead of 0.82 mA at ff_hot, and `signoff sim signoff/enkwad.toml model --corner ff_hot` on a planted copy of commit 603fc4c gave -96.54 dBc/Hz at code 5 (r -101.4, common -99.4 dBc/Hz) against -102.28 dBc/Hz on the clean circuits; the other corners were not run on the planted copy.
+tests/faults/dac_floor_degeneration.patch labels the sources of the DAC's four floor units in each output vss, so the units lose their degeneration resistors while the tail and code units keep theirs. The floor then sinks 2.58 mA instead of 0.76 mA at tt, and the gate line's noise no longer cancels in r. Sign-off plants it, rebuilds the cell netlists with make cells and expects spec:phase_noise to fail. In `signoff run signoff/enkwad.toml --only faults` at commit a20c9e4 the planted copy gave the phase noise below, while the model still followed the macro within 0.84 %. That run was stopped during its clean baseline of the whole specification. The faults check of the CI run at commit 9818593 passed with every planted fault caught (3 of 3). With the filtered gate line the fault moves the phase noise less, since the line's noise that it lets into r is four times lower. `signoff sim signoff/enkwad.toml model` on a planted copy of the circuits of commit fb4bf7d gave -101.02 dBc/Hz at ss_hot, which the row does not catch, and -96.21 dBc/Hz at ff_hot (code 15: r -99.3, common -101.0 dBc/Hz), which it does, so the fault is still caught at one corner. With the degeneration of every unit doubled (doc/failures.md, entry 35), the undegenerated floor sinks 4.35 mA instead of 0.82 mA at ff_hot, and `signoff sim signoff/enkwad.toml model --corner ff_hot` on a planted copy of commit 603fc4c (drawn leaves extracted, model) gave -96.54 dBc/Hz at code 5 (r -101.4, common -99.4 dBc/Hz) against -102.28 dBc/Hz on the clean circuits; the other corners were not run on the planted copy.
 
 | Corner | pn_1mhz_dbc | f_err_pct |
 |---|---|---|

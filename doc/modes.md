@@ -104,7 +104,7 @@ No run failed to simulate or to be measured. The 60 ngspice runs took 60 to 113 
 
 The 60 ngspice runs took 61 to 163 s of CPU each, 5522 s in all, while the crossing and device-voltage runs shared the machine. The longer centre-tap resistors of tune_pair (commit fb4bf7d) came after this run.
 
-On the circuits of commit d47cb7c (80 ohm centre taps, doubled degeneration, start-up noise drawn every 20 ps), `make mode-seeds` was run again in three parts at once, each with its own MODES_SEEDS and MODES_BUILD (seeds 101 to 113, 115 to 127 and 129 to 139). All 60 starts settled with Q lagging I, with none unmeasured: the lag was 90.96 to 90.98 degrees at code 0, 90.29 at code 8 and 90.27 at code 15. An earlier attempt on commit 603fc4c, one part with MODES_JOBS=8, ran only three starts at a time and was stopped after three seed pairs, all in the right mode.
+On the circuits of commit d47cb7c (80 ohm centre taps, doubled degeneration, start-up noise drawn every 20 ps), `make mode-seeds` was run again on the drawn leaves' extracted netlists in three parts at once, each with its own MODES_SEEDS and MODES_BUILD (seeds 101 to 113, 115 to 127 and 129 to 139). All 60 starts settled with Q lagging I, with none unmeasured: the lag was 90.96 to 90.98 degrees at code 0, 90.29 at code 8 and 90.27 at code 15. An earlier attempt on commit 603fc4c, one part with MODES_JOBS=8, ran only three starts at a time and was stopped after three seed pairs, all in the right mode.
 
 ## 6. Not covered
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The oscillator starts from the noise of its own devices, but transient analysis has no device noise. Each tank of the transient benches is therefore driven by a seeded Gaussian current across its nodes, with a new draw every 20 ps and linear interpolation between draws. A draw sigma of in / sqrt(2 * 20 ps) gives the one-sided density in; the interpolation's sinc squared response is 0.99 at 2.8 GHz. Draws were 10 ps apart until each breakpoint of the sources cost ngspice about five steps: on one 58 ns run of benches/static_short.sp at ff_hot, code 15 (scratch copy of the quad bench's deck on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078), 20 ps draws took 33.6 s of CPU against 40.5 s and 14634 time points against 17634, and moved the frequency by 1.2 kHz and the lag by 0.0001 degrees. The I and Q tanks have independent seeds, so the density of one tank holds only the noise of that tank's own devices.
+The oscillator starts from the noise of its own devices, but transient analysis has no device noise. Each tank of the transient benches is therefore driven by a seeded Gaussian current across its nodes, with a new draw every 20 ps and linear interpolation between draws. A draw sigma of in / sqrt(2 * 20 ps) gives the one-sided density in; the interpolation's sinc squared response is 0.99 at 2.8 GHz. Draws were 10 ps apart until each breakpoint of the sources cost ngspice about five steps: on one 58 ns run of benches/static_short.sp at ff_hot, code 15 (scratch copy of the quad bench's deck on the netlists of `signoff sim signoff/enkwad.toml wake --corner ff_hot` at commit 2abc078, drawn leaves extracted), 20 ps draws took 33.6 s of CPU against 40.5 s and 14634 time points against 17634, and moved the frequency by 1.2 kHz and the lag by 0.0001 degrees. The I and Q tanks have independent seeds, so the density of one tank holds only the noise of that tank's own devices.
 
 ## 2. Method
 

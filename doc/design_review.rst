@@ -216,11 +216,16 @@ The drawn core of the third release was read and run as a design review, and the
      - Minor
      - See Section 3.1.
      - The wake rows.
+   * - R28
+     - Documents gave the 100 fF block bench's gate-line settling for the macro's line, and the code 9 power-down current as a maximum.
+     - Minor
+     - Both figures now name their bench and code.
+     - The wake rows; powerdown_current.
 
 3.1 Current sources
 -------------------
 
-The common term of R13 is answered by a low-pass on the shared gate line. A 500 kohm res_high_po_0p35 joins the master unit to the line, whose own gate load of about 2.7 pF puts the corner near 120 kHz. Two bypasses close the resistor from power-down until about 50 ns after acquire falls, driven by core_en and acquire alone, so the line settles within its 75 ns and recovers from the code change at the end of acquisition before the filter takes over. The filter lowers the common noise at 1 MHz from 2.4e-7 to about 5.5e-8 per root hertz at every corner (doc/bias_dist.md, Section 5).
+The common term of R13 is answered by a low-pass on the shared gate line. A 500 kohm res_high_po_0p35 joins the master unit to the line, whose own gate load of about 2.7 pF puts the corner near 120 kHz. Two bypasses close the resistor from power-down until about 50 ns after acquire falls, driven by core_en and acquire alone, so the line settles through the master and recovers from the code change at the end of acquisition before the filter takes over. At ss_cold and ss_hot with a 40 MHz clock the line is still settling when core_en rises, and the wake rows hold with it so. The filter lowers the common noise at 1 MHz from 2.4e-7 to about 5.5e-8 per root hertz at every corner (doc/bias_dist.md, Section 5).
 
 For R27, opening the bypass moves the line by about 1 mV, about 0.4 % of the currents, and that step decays with the filter's time constant of about 1.3 us (scratch runs of benches/static_short.sp extended to 120 ns, doc/bias_dist.md). The wake rows still read their final figures 40 ns after ready, well inside that time constant, since a run long enough to see the filter settle would exceed 5 minutes of CPU. The remaining drift is bounded by the step instead. With the common slopes of the model bench (at most about 71 MHz per unit of ln I, ff_hot, code 15, after the centre tap was damped) it moves the frequency by at most about 0.012 %, and it moves the amplitude by about 0.4 %, against the rows' 1 % and 10 %. This is an estimate from the step and the slopes, not a simulation of the settled filter.
 

@@ -23,7 +23,7 @@ The worst figure of every row of the specification is listed below, over the cor
 | ready_sequence, ready_frequency, ready_amplitude | 45 to 135 deg, 1 %, 10 % | 90.98 deg, 0.0026 %, 0.091 % | met |
 | buffer_amplitude | at least 400 mV | 582.0 mV (ss_hot) | met |
 | supply_current | at most 19 mA | 12.69 mA | met |
-| powerdown_current | at most 5 uA | 0.476 uA | met |
+| powerdown_current | at most 5 uA | 0.476 uA (ff_hot, code 9) | met |
 | model_frequency | at most 2 % | 1.44 % | met |
 | phase_noise | at most -100 dBc/Hz | -101.98 dBc/Hz (model) | met, the -110 stretch goal not |
 | sequencer_bench | 0 failures | 0 | met |

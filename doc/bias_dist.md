@@ -8,7 +8,7 @@ The master's node nm reaches the gate line ngate through the filter resistor RF,
 
 The reference flows from vdd through the input mirror device MP1 and its cascode MP1C into pg, and from pg through the input switch MSW to the pin. pg is the gate of MP1 and of the four leg devices MP2[3:0], so the pin sits one source-gate drop of MP1, less the small drop of MSW, under vdd. The leg cascodes MP2C[3:0] drain into MN. Every mirror and cascode device is a standard pfet_01v8, as the specification asks.
 
-MP1 and MP2 are 40/0.5 um. At 50 uA they run close to weak inversion, where the source-gate drop at ss_cold is 1.22 V against 1.29 V for the 16/0.5 um device of the first design. A wider device would lower the drop further, by about 40 mV for each doubling of the width, but it loads pg with more gate. In power-down pg sits at vdd, and after enable the reference sink alone discharges it, so a wider MP1 starts the legs later. With 96/0.5 um mirrors the oscillator in the band bench did not settle before its measurement window at tt, ss_cold and ss_hot (doc/failures.md, entry 23). With 40/0.5 um, ngate settles to 1 % within 26 ns of enable at ss_cold and within 15 ns at the other corners, against 15 to 22 ns for the lvt design. Each mirror device has 20 um2 of gate, against 8 um2 in the first design and 32 um2 in the lvt design. The mismatch between the legs was not simulated.
+MP1 and MP2 are 40/0.5 um. At 50 uA they run close to weak inversion, where the source-gate drop at ss_cold is 1.22 V against 1.29 V for the 16/0.5 um device of the first design. A wider device would lower the drop further, by about 40 mV for each doubling of the width, but it loads pg with more gate. In power-down pg sits at vdd, and after enable the reference sink alone discharges it, so a wider MP1 starts the legs later. With 96/0.5 um mirrors the oscillator in the band bench did not settle before its measurement window at tt, ss_cold and ss_hot (doc/failures.md, entry 23). In the block bench of Section 3, which loads ngate with 100 fF, ngate settles to 1 % within 26 ns of enable at ss_cold and within 15 ns at the other corners with 40/0.5 um mirrors, against 15 to 22 ns for the lvt design. In the macro the line carries about 2.7 pF and settles more slowly, and it is not yet within 1 % of its final value when core_en rises at the slow corners with a 40 MHz clock. No bench of the project measures ngate inside the macro (Section 6). Each mirror device has 20 um2 of gate, against 8 um2 in the first design and 32 um2 in the lvt design. The mismatch between the legs was not simulated.
 
 MP1C and MP2C are 96/0.25 um, wide for a small saturation voltage and short to keep the load on pc light. MSW is a standard nfet_01v8 of 16/0.15 um. With its gate at vdd it passes the 0.40 V of the pin at ss_cold with a drop of about 5 mV.
 
@@ -99,9 +99,9 @@ With the ideal 50 uA sink the mirror alone gives the figures below.
 
 The final design holds the pin 398 mV above vss at ss_cold on the transistor sink. That is under the range where the sink draws 50 uA within 1 % (Section 3), so the sink draws 48.23 uA there, 3.5 % short, and the legs deliver 192.4 uA, 3.8 % short of 200 uA. At tt the sink draws 50.15 uA (0.3 % over), at ss_hot 49.74 uA (0.5 % under) and at ff_hot 51.44 uA (2.9 % over). With the ideal sink the leg current at tt is 0.15 % under 200 uA. Every pfet of the mirrors and cascodes is saturated at the four corners. The smallest margin, 88 mV, is that of MP2C at ss_hot, where vdd less ngate is smallest. MP1 keeps at least 158 mV.
 
-In power-down both copies hold the pin within 16 mV of vss. The final cell draws 0.1 nA from vdd at tt and 15 nA at ff_hot, against 0.22 uA for the lvt design. After enable, pg settles to 1 % within 25 ns, ngate within 26 ns and pc within 55 ns at every corner. ss_cold is the slowest corner for pg and ngate, and ss_hot for pc. 15 ns after enable ngate has reached 90.7 % of its final value at ss_cold and over 99 % at the other corners, and it overshoots by at most 4.2 % (ss_cold). The lvt design, run with the same lines added to its bench, reached 91.0 to 99.0 % at 15 ns, with ff_hot the lowest. The running supply current of the cell is 246 to 263 uA over the corners, of which about 6 uA is the pc leg.
+In power-down both copies hold the pin within 16 mV of vss. The final cell draws 0.1 nA from vdd at tt and 15 nA at ff_hot, against 0.22 uA for the lvt design. The settling figures below are those of this bench, with 100 fF on ngate. After enable, pg settles to 1 % within 25 ns, ngate within 26 ns and pc within 55 ns at every corner. ss_cold is the slowest corner for pg and ngate, and ss_hot for pc. 15 ns after enable ngate has reached 90.7 % of its final value at ss_cold and over 99 % at the other corners, and it overshoots by at most 4.2 % (ss_cold). The lvt design, run with the same lines added to its bench, reached 91.0 to 99.0 % at 15 ns, with ff_hot the lowest. In the macro, where the line carries about 2.7 pF, ngate settles more slowly (Section 1). The running supply current of the cell is 246 to 263 uA over the corners, of which about 6 uA is the pc leg.
 
-At the five crossings the final design holds the pin at 398 mV or more (ss_cold_rclow) on the transistor sink, and every pfet of the mirrors and cascodes keeps at least 128 mV of margin (MP2 at ss_cold_rclow). ngate settles to 1 % within 27 ns and pc within 59 ns, and 15 ns after enable ngate has reached at least 92.4 % of its final value. The lvt and first designs were not run at the crossings.
+At the five crossings the final design holds the pin at 398 mV or more (ss_cold_rclow) on the transistor sink, and every pfet of the mirrors and cascodes keeps at least 128 mV of margin (MP2 at ss_cold_rclow). In the same bench, with 100 fF on ngate, ngate settles to 1 % within 27 ns and pc within 59 ns, and 15 ns after enable ngate has reached at least 92.4 % of its final value. The lvt and first designs were not run at the crossings.
 
 ## 5. Gate-line filter
 
@@ -134,7 +134,7 @@ The macro rows below were run on commit efe2620, which has the filter without th
 | Wake time, ss_cold (ns) | at most 200 | 174.06 | 174.06 |
 | Frequency error at ready, ss_cold (%) | at most 1 | 0.0001 | 0.0009 |
 | Amplitude error at ready, ss_cold (%) | at most 10 | 0.001 | 0.025 |
-| Power-down current, ff_hot (uA) | at most 5 | 0.472 | 0.472 |
+| Power-down current, ff_hot, code 9 (uA) | at most 5 | 0.472 | 0.472 |
 
 The band bench at ss_cold, rerun on commit 6099623 with the wire estimates and the DAC's edge changes, gave 2.2638 GHz at code 0, 2.5663 GHz at code 15 and 576.8 mV at the buffers, and the wake bench there gave 174.06 ns, a frequency error of 0.0007 % and an amplitude error of 0.024 % at ready.
 
@@ -173,7 +173,7 @@ The macro figures of the three designs are compared below. The band figures are 
 | Buffer amplitude (mV) | at least 400 | 493.2 (ss_cold) | 591.3 (ss_cold) | 578.1 (ss_cold) |
 | Largest other tone below the carrier (dB) | at least 30 | 58.7 | 58.7 | 58.6 |
 | Wake time, ss_cold (ns) | at most 200 | 174.06 | 174.06 | 174.06 |
-| Power-down current, ff_hot (uA) | at most 5 | 0.458 | 0.674 | 0.472 |
+| Power-down current, ff_hot, code 9 (uA) | at most 5 | 0.458 | 0.674 | 0.472 |
 | Supply current, tt, code 8 (mA) | at most 19 | 11.98 | 12.85 | 12.50 |
 
 At ss_cold the macro now receives 96 % of its nominal bias, against 79 % for the first design and 99 % for the lvt design, which sets the amplitude and code 15 there between the two. At tt the fixture's sink draws 0.3 % more than 50 uA, against 2.9 % for the lvt design, and the supply current falls back by 0.35 mA. Code 0 at ff_hot, an open row, is 2.39869 GHz, against 2.39855 GHz for the first design and 2.39873 GHz for the lvt design, each run on this machine. The power-down current is within 14 nA of the first design's, since the standard legs leak far less than the lvt legs. The wake runs give a frequency error of 0.0001 % and an amplitude error of 0.001 % at ready, which the wake rows accept. The settling of the gate lines inside the macro was not measured separately, only in the block bench of Section 3.

@@ -83,7 +83,7 @@ The characteristics below hold over the conditions of Section 4 with the referen
 | E9 | Output amplitude, smallest | four corners, codes 0 and 15, I and Q | 582 | 740 | 805 | mV | extracted | band bench, CI ee3930f |
 | E10 | Largest other tone below the carrier | four corners, codes 0 and 15 | 58.7 | 61.2 | 61.2 | dB | extracted | band bench, CI ee3930f |
 | E11 | Supply current, running | four corners, code 8 | 11.77 | 12.69 | 13.15 | mA | extracted | macro bench, CI ee3930f |
-| E12 | Supply current, power-down | ff_hot, clock stopped |  |  | 0.476 | uA | extracted | pdown bench, CI ee3930f |
+| E12 | Supply current, power-down | ff_hot, code 9, clock stopped; the current rises with the code, so this is not a maximum over codes |  |  | 0.476 | uA | extracted | pdown bench, CI ee3930f |
 | E13 | Wake-up, enable to ready | four corners, codes 0 and 15, 40 MHz clock, later enable phase | 174.06 | 174.07 | 174.07 | ns | extracted | wake bench, CI ee3930f |
 | E14 | Frequency error at ready | four corners, first ten periods, codes 0 and 15 |  | 0.0005 | 0.0026 | % | extracted | wake bench, CI ee3930f |
 | E15 | Amplitude error at ready | four corners, first ten periods, codes 0 and 15 |  | 0.054 | 0.091 | % | extracted | wake bench, CI ee3930f |
@@ -107,7 +107,7 @@ Every row of the specification and the project's own rows are listed below with 
 | ready_amplitude | at most 10 % | 0.091 % | ss_cold, code 0 | extracted | CI | met |
 | buffer_amplitude | at least 400 mV | 582.0 mV | ss_hot | extracted | CI | met |
 | supply_current | at most 19 mA | 12.69 mA | tt, code 8 | extracted | CI | met |
-| powerdown_current | at most 5 uA | 0.476 uA | ff_hot, routed sequencer as kit cells | extracted | CI | met |
+| powerdown_current | at most 5 uA | 0.476 uA | ff_hot, code 9, routed sequencer as kit cells | extracted | CI | met |
 | model_frequency | at most 2 % | 1.44 % | ss_cold (tt 0.75, ss_hot 0.58, ff_hot 0.44), worst of codes 0, 5, 10, 15 | model against extracted | CI | met |
 | phase_noise | at most -100 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 (tt -104.02, ss_cold -105.92, ss_hot -105.22), tank, r and common terms | model, from transistor .noise | CI | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -101.98 dBc/Hz | ff_hot, code 15 | model, from transistor .noise | CI | stretch goal not met |
@@ -180,7 +180,7 @@ The diagram below shows one wake-up of the whole macro at tt and code 0, with en
 
 Ready rises at edge 7, and edge 1 follows enable by up to one period, so the wake-up takes seven periods with the worst enable phase. The 200 ns of wake_time therefore need a period of at most 28.57 ns (35.0 MHz). The slowest clock specified is 36 MHz (27.78 ns), which leaves 5.5 ns for the output delay and the synchronizer's setup. The wake rows were run at 36 MHz at the four corners, codes 0 and 15 and both enable phases (`make wake-clock` at commit 3a1052e, extracted): wake_time was at most 193.53 ns, and ready_sequence, ready_frequency and ready_amplitude were at most 90.99 deg, 0.0020 % and 0.069 %.
 
-The fastest clock specified is 40 MHz, the clock of every CI run and of the flow's timing. Faster clocks shorten the bias's settling before core_en (3 periods against the slowest gate line's 59 ns), the acquisition and the settling before ready, and the flow's port budgets as written hold down to 21.26 ns. A 50 MHz clock met every wake row at tt (same run), but it was not simulated at the other corners nor timed (doc/sequencer.md, Section 10).
+The fastest clock specified is 40 MHz, the clock of every CI run and of the flow's timing. Faster clocks shorten the bias's settling before core_en (3 periods, by the end of which the gate line is not yet within 1 % of its final value at the slow corners at 40 MHz), the acquisition and the settling before ready, and the flow's port budgets as written hold down to 21.26 ns. A 50 MHz clock met every wake row at tt (same run), but it was not simulated at the other corners nor timed (doc/sequencer.md, Section 10).
 
 ### 8.4 Power-up
 

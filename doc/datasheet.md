@@ -88,6 +88,8 @@ The characteristics below hold over the conditions of Section 4 with the referen
 | E14 | Frequency error at ready | four corners, first ten periods, codes 0 and 15 |  | 0.0005 | 0.0026 | % | extracted | wake bench, CI ee3930f |
 | E15 | Amplitude error at ready | four corners, first ten periods, codes 0 and 15 |  | 0.054 | 0.091 | % | extracted | wake bench, CI ee3930f |
 
+The pdown bench runs code 9 alone, so no run of the project gives E12 at the other codes.
+
 ## 6. Sign-off results
 
 Every row of the specification and the project's own rows are listed below with the worst figure over the corners, codes and samples that the row holds. A run named CI is the `signoff run` of .ci/run on a clean clone at commit ee3930f (build/signoff/NAME for each configuration). The gm pairs, tuning pairs and tail mirrors are drawn, and every macro row simulates their extracted netlists (capacitance only) with the other leaves (bias_dist, tune_dac, sf_buffer and tank_cap) as schematics and the routing between the leaves estimated. The View column says "extracted" for such a figure, although signoff labels it "schematic" or "configured" since four leaves are not drawn, and "drawn leaf" for a row on one extracted leaf alone. Rows that are not met stand in signoff/pending with their reasons.

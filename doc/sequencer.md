@@ -188,7 +188,7 @@ With enable just after a clock edge in place of 1 ns after it, wake_time would r
 
 The fastest clock is bounded by the analog settling, which shortens with the period, and by the port budgets of the flow's constraints.
 
-At a period T, the bias gets at least 3T from bias_en to core_en (enable just before an edge), acquisition lasts T, and ready follows the end of acquisition by 2T. The enkwad architecture budgets these stages at 75, 25 and 50 ns for 40 MHz. The settling figures of bias_dist's gate lines come from its block bench, with 100 fF on ngate, and do not bound the macro's line, which settles more slowly (doc/bias_dist.md, Section 1), so no bound on the clock is drawn from them. The wake rows hold at 40 MHz at every corner. At 50 MHz the bias gets 60 ns, acquisition 20 ns and the settling before ready 40 ns. Note that the static benches and the forced-mode test keep their own 25 ns acquisition, so they do not cover the shorter one.
+At a period T, the bias gets at least 3T from bias_en to core_en (enable just before an edge), acquisition lasts T, and ready follows the end of acquisition by 2T. The enkwad architecture budgets these stages at 75, 25 and 50 ns for 40 MHz. The settling figures of bias_dist's gate lines come from its block bench, with 100 fF on ngate, and do not bound the macro's line, which settles more slowly (doc/bias_dist.md, Section 1), so no bound on the clock is drawn from them. The wake rows hold at 40 MHz at every corner (wake bench of the CI run at commit ee3930f, extracted). At 50 MHz the bias gets 60 ns, acquisition 20 ns and the settling before ready 40 ns. Note that the static benches and the forced-mode test keep their own 25 ns acquisition, so they do not cover the shorter one.
 
 In the flow's timing at 25 ns the worst register-to-register setup slack is over 23 ns (doc/seq_flow.md), so the flops and the stage chain would run far faster. The clocked port paths are timed against budgets fixed in ns, a 5 ns input delay on code and a 15 ns output delay on core_en, acquire, ready and tune, with 0.2 ns of setup uncertainty. The tightest of them is code to tune, with 3.739 ns of setup slack at the slow corner (`make seq-flow` at commit 3a1052e, build/flow/timing/slow/setup.txt), and every path from a flop to an output has more. With the budgets unchanged the constraints hold down to a period of 21.26 ns (47.0 MHz). The enable paths through the latch are bounded in ns and do not depend on the clock. A 50 MHz clock therefore needs the SDC's period and port budgets scaled to 20 ns and the flow rerun. That run was not made.
 
